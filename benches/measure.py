@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+"""Figures of the regulation, step, rise and startup benches, from the table that each deck writes."""
+
+import math
+import os
+import sys
+
+PERIOD = 2e-9
+CYCLES = 100
+
+# Columns that each deck writes with wrdata, after the time column
+COLUMNS = {
+    "regulation": ["v(vout)", "v(vref_source)", "i(vload)", "i(vsupply)"],
+    "step": ["v(vout)", "v(vref_source)", "i(vload)", "v(vin_source)", "v(xdut.pen)", "v(xdut.phase0)", "v(xdut.phase1)",
+             "v(xdut.dir)"] + [f"v(xdut.en{index})" for index in range(32)],
+    "rise": ["v(vout)", "v(vref_source)"],
+    "startup": ["v(vout)", "v(vref_source)", "v(rst_source)"],
+}
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, names):
+    """Time and the named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    header = [name.lower() for name in lines[0]]
+    if header[0] != "time" or any(name not in header for name in names):
+        raise MeasureError(f"{path} has columns {' '.join(header)}, not time {' '.join(names)}")
+    rows = []
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(words)} values where the header has {len(header)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two samples")
+    table = {name: [row[index] for row in rows] for index, name in enumerate(header)}
+    time = table["time"]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not rise in every row")
+    if any(not math.isfinite(value) for column in table.values() for value in column):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return time, [table[name] for name in names]
+
+
+def value_at(time, signal, instant):
+    """Linear interpolation of signal at instant, which must lie within the record."""
+    if not time[0] <= instant <= time[-1]:
+        raise MeasureError(f"{instant * 1e9:.3f} ns lies outside the record ({time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns)")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    return signal[low] + (signal[high] - signal[low]) * (instant - time[low]) / span
+
+
+def window(time, signal, start, stop):
+    """Times and values from start to stop, with both ends interpolated."""
+    if stop <= start:
+        raise MeasureError("a window must end after it starts")
+    inner = [(t, v) for t, v in zip(time, signal) if start < t < stop]
+    points = [(start, value_at(time, signal, start))] + inner + [(stop, value_at(time, signal, stop))]
+    return [t for t, _ in points], [v for _, v in points]
+
+
+def mean(time, signal, start, stop):
+    """Time-weighted mean over a window (trapezoids, because the simulator's step varies)."""
+    times, values = window(time, signal, start, stop)
+    area = sum((t1 - t0) * (v0 + v1) / 2 for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]))
+    return area / (stop - start)
+
+
+def extremes(time, signal, start, stop):
+    _, values = window(time, signal, start, stop)
+    return min(values), max(values)
+
+
+def crossing(time, signal, level, after, rising=True):
+    """First time after `after` at which signal crosses level in the given direction."""
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        before, now = signal[index - 1], signal[index]
+        if (before < level <= now) if rising else (before > level >= now):
+            return time[index - 1] + (level - before) * (time[index] - time[index - 1]) / (now - before)
+    edge = "rising" if rising else "falling"
+    raise MeasureError(f"no {edge} crossing of {level:g} after {after * 1e9:.3f} ns")
+
+
+def last_exit(time, signal, centre, band, after):
+    """Time after `after` from which signal stays within centre +- band, or None if it never leaves the band."""
+    outside = [index for index in range(len(time)) if time[index] >= after and abs(signal[index] - centre) > band]
+    if not outside:
+        return None
+    index = outside[-1]
+    if index == len(time) - 1:
+        return time[index]
+    distance0, distance1 = abs(signal[index] - centre), abs(signal[index + 1] - centre)
+    share = (distance0 - band) / (distance0 - distance1)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def plateaus(time, load, level, tolerance=0.01):
+    """Longest stretch in which the load current stays within tolerance of level."""
+    best, start = None, None
+    for t, value in zip(time + [math.inf], load + [math.nan]):
+        inside = abs(value - level) <= tolerance * level
+        if inside and start is None:
+            start = t
+        elif not inside and start is not None:
+            stop = last_time
+            if best is None or stop - start > best[1] - best[0]:
+                best = (start, stop)
+            start = None
+        last_time = t
+    if best is None or best[1] - best[0] < CYCLES * PERIOD:
+        raise MeasureError(f"the load never stays at {level * 1e3:g} mA for {CYCLES} cycles")
+    return best
+
+
+def regulation(time, vout, vref, iload, isupply):
+    """err_mv at 0.1 and 1.5 mA, ripple_mv at 1 mA and iq_ua at 0.1 mA, each over the last 100 cycles of its plateau."""
+    supply = [-value for value in isupply]  # ngspice counts a source's current from its plus node, so a supplied current is negative
+    figures = []
+    for level in (0.1e-3, 1.5e-3):
+        _, stop = plateaus(time, iload, level)
+        start = stop - CYCLES * PERIOD
+        figures.append(("err_mv", 1e3 * (mean(time, vout, start, stop) - mean(time, vref, start, stop))))
+    _, stop = plateaus(time, iload, 1e-3)
+    low, high = extremes(time, vout, stop - CYCLES * PERIOD, stop)
+    figures.append(("ripple_mv", 1e3 * (high - low)))
+    _, stop = plateaus(time, iload, 0.1e-3)
+    start = stop - CYCLES * PERIOD
+    figures.append(("iq_ua", 1e6 * (mean(time, supply, start, stop) - mean(time, iload, start, stop))))
+    return figures
+
+
+def step(time, vout, vref, iload, supply=None, pen=None, phase0=None, phase1=None, direction=None, *enables):
+    """undershoot_mv and settle_ns of the 0.2 to 0.8 mA step, timed from its midpoint, and the loop state there."""
+    midpoint = crossing(time, iload, 0.5e-3, time[0])
+    if time[-1] < midpoint + 250e-9:
+        raise MeasureError("the record ends less than 250 ns after the step")
+    before = mean(time, vout, midpoint - 50e-9, midpoint)
+    low, _ = extremes(time, vout, midpoint, midpoint + 100e-9)
+    final = mean(time, vout, time[-1] - 100e-9, time[-1])
+    exit_time = last_exit(time, vout, final, 10e-3, midpoint)
+    settle = 0.0 if exit_time is None else exit_time - midpoint
+    figures = [("undershoot_mv", 1e3 * (before - low)), ("settle_ns", 1e9 * settle)]
+    if supply is not None:
+        figures += loop_state(time, midpoint, supply, pen, phase0, phase1, direction, enables)
+    return figures
+
+
+def loop_state(time, instant, supply, pen, phase0, phase1, direction, enables):
+    """Units on, pair, register phase and stored decision at an instant, each read against half the supply."""
+    half = value_at(time, supply, instant) / 2
+    bit = lambda signal: int(value_at(time, signal, instant) > half)
+    count = sum(bit(signal) for signal in enables)
+    if any(bit(signal) < bit(later) for signal, later in zip(enables, enables[1:])):
+        raise MeasureError(f"the enables are no thermometer code at {instant * 1e9:.3f} ns")
+    return [("count_at_step", count), ("pen_at_step", bit(pen)), ("phase_at_step", 2 * bit(phase1) + bit(phase0)),
+            ("dir_at_step", bit(direction))]
+
+
+def rise(time, vout, vref):
+    """rise_ns from the midpoint of the reference edge to the output's first crossing of 0.945 V."""
+    low, high = extremes(time, vref, time[0], time[-1])
+    if high - low < 0.02:
+        raise MeasureError("the reference never steps")
+    edge = crossing(time, vref, (low + high) / 2, time[0])
+    return [("rise_ns", 1e9 * (crossing(time, vout, 0.945, edge) - edge))]
+
+
+def startup(time, vout, vref, reset):
+    """t_start_ns from the reset release until VOUT stays within 30 mV of VREF, and peak_mv above VREF."""
+    low, high = extremes(time, reset, time[0], time[-1])
+    if high - low < 0.5:
+        raise MeasureError("reset is never released")
+    release = crossing(time, reset, (low + high) / 2, time[0])
+    error = [out - ref for out, ref in zip(vout, vref)]
+    exit_time = last_exit(time, error, 0.0, 30e-3, release)
+    start = 0.0 if exit_time is None else exit_time - release
+    _, peak = extremes(time, error, release, time[-1])
+    return [("t_start_ns", 1e9 * start), ("peak_mv", 1e3 * peak)]
+
+
+MEASURES = {"regulation": regulation, "step": step, "rise": rise, "startup": startup}
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2) or arguments[0] not in MEASURES:
+        print(f"usage: measure.py {{{','.join(MEASURES)}}} [TABLE]", file=sys.stderr)
+        return 2
+    bench = arguments[0]
+    if len(arguments) == 2:
+        path = arguments[1]
+    elif "SIGNOFF_DIR" in os.environ:
+        path = os.path.join(os.environ["SIGNOFF_DIR"], f"{bench}.dat")
+    else:
+        print("measure.py: give TABLE, or run it with SIGNOFF_DIR set", file=sys.stderr)
+        return 2
+    try:
+        time, columns = read_table(path, COLUMNS[bench])
+        figures = MEASURES[bench](time, *columns)
+    except MeasureError as error:
+        print(f"measure.py {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,22 @@
+* sawreg regulation: error at 0.1 and 1.5 mA, ripple at 1 mA, supply current at 0.1 mA
+
+.param vref=0.9
+.include harness.sp
+
+VREFS vref_source 0 {vref}
+VRST rst_source 0 pwl(0 0 11n 0 11.05n {vdd})
+
+* 0.1 mA to 300 ns, 1 mA from 400 to 750 ns, 1.5 mA from 800 ns
+VPROFILE load_ma 0 pwl(0 0.1 300n 0.1 400n 1 750n 1 800n 1.5)
+
+.ic v(vout)={vref}
+
+.control
+save v(vout) v(vref_source) i(vload) i(vsupply)
+tran 50p 1.2u
+set wr_singlescale
+set wr_vecnames
+wrdata regulation.dat v(vout) v(vref_source) i(vload) i(vsupply)
+.endc
+
+.end

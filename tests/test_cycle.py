@@ -1,0 +1,71 @@
+"""Known-answer tests of the cycle model in model/cycle.py."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import cycle  # noqa: E402
+
+
+def loop(**changes):
+    return cycle.corner_loop("tt", **changes)
+
+
+def test_one_unit_for_one_period_moves_i_t_over_c():
+    tt = loop()
+    moved = cycle.settle_node(tt, tt.vref, 1, 0.0, tt.period) - tt.vref
+    # 110 uA for 2 ns into 200 pF is 1.1 mV, less the unit's own small droop
+    assert moved == pytest.approx(1.1e-3, rel=0.01)
+
+
+def test_output_without_units_falls_at_load_over_c():
+    tt = loop()
+    assert cycle.settle_node(tt, 0.9, 0, 1e-3, 10e-9) == pytest.approx(0.9 - 0.05, abs=1e-9)
+
+
+def test_node_settles_where_units_carry_the_load():
+    tt = loop()
+    final = cycle.settle_node(tt, 0.5, 10, tt.unit_current * 10, 1e-3)
+    assert final == pytest.approx(tt.vref, abs=1e-9)
+
+
+def test_register_steps_once_every_three_agreeing_decisions():
+    tt = loop()
+    state = cycle.State(vout=0.9, count=5)
+    counts = []
+    for up in [True] * 6 + [False] * 3 + [True, False, True]:
+        state.count, state.direction, state.phase = cycle.register_step(tt, state, up)
+        counts.append(state.count)
+    assert counts == [5, 5, 6, 6, 6, 7, 7, 7, 6, 6, 6, 6]
+
+
+def test_register_saturates():
+    tt = loop(decisions=1)
+    top = cycle.State(vout=0.9, count=32)
+    assert cycle.register_step(tt, top, True)[0] == 32
+    bottom = cycle.State(vout=0.9, count=0)
+    assert cycle.register_step(tt, bottom, False)[0] == 0
+
+
+def test_pair_acts_after_its_latency():
+    tt = loop(pair_latency=0.5e-9)
+    times, values, _, _ = cycle.simulate(tt, lambda t: 0.0, 1.9e-9, cycle.State(vout=0.899))
+    before = [v for t, v in zip(times, values) if t <= 0.5e-9]
+    after = [v for t, v in zip(times, values) if t > 0.5e-9]
+    assert max(before) == pytest.approx(0.899, abs=1e-12)
+    # two units for 1.4 ns: 2 x 110 uA x 1.4 ns / 200 pF
+    assert after[-1] - 0.899 == pytest.approx(1.54e-3, rel=0.02)
+
+
+def test_step_is_worse_with_fewer_units():
+    strong = cycle.load_step(loop(unit_current=150e-6))[0]
+    weak = cycle.load_step(loop(unit_current=60e-6))[0]
+    assert weak > strong
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(SystemExit):
+        cycle.main(["corner", "--corner", "nocorner"])
