@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the regulation, step, rise and startup benches, from the table that each deck writes."""
+"""Figures of the Sawreg benches, from the tables that each deck writes."""
 
 import math
 import os
@@ -8,6 +8,26 @@ import sys
 PERIOD = 2e-9
 CYCLES = 100
 
+# Unit bench: unit k is on from 2.2 ns + k * 5 ns for 4.3 ns, and is measured over the last 2 ns
+UNITS = 34
+UNIT_PITCH = 5e-9
+
+# Comparator bench: the ramp rises from 20 ns and falls from 240 ns. In the step run UP rises
+# in the cycle after 30 ns and falls in the one after 32 ns, and the supply current is taken
+# over 16 cycles from the falling clock edge after 8 ns. CKR lags its edge by more than half a
+# cycle, so the CKR edge of the clock edge after 30 ns is the first one after 31.5 ns.
+RAMP_UP = 20e-9
+RAMP_DOWN = 240e-9
+UP_RISES = 30e-9
+UP_FALLS = 32e-9
+CKR_AFTER = 31.5e-9
+SUPPLY_FROM = 8e-9
+SUPPLY_CYCLES = 16
+
+# Tables that each bench writes, in the order that main reads them
+TABLES = {"regulation": ["regulation"], "step": ["step"], "rise": ["rise"], "startup": ["startup"], "unit": ["unit"],
+          "cmp": ["cmp", "cmp_step"]}
+
 # Columns that each deck writes with wrdata, after the time column
 COLUMNS = {
     "regulation": ["v(vout)", "v(vref_source)", "i(vload)", "i(vsupply)"],
@@ -15,6 +35,9 @@ COLUMNS = {
              "v(xdut.dir)"] + [f"v(xdut.en{index})" for index in range(32)],
     "rise": ["v(vout)", "v(vref_source)"],
     "startup": ["v(vout)", "v(vref_source)", "v(rst_source)"],
+    "unit": ["i(vhold)", "v(xarray.xunit0.gate)"],
+    "cmp": ["v(vin)", "v(clk)", "v(up)", "v(vref)", "v(vref_source)", "v(vout_ramp)"],
+    "cmp_step": ["v(vin)", "v(clk)", "v(up)", "v(ckr)", "v(xpair0.gate)", "i(vsupply)"],
 }
 
 
@@ -99,6 +122,23 @@ def crossing(time, signal, level, after, rising=True):
             return time[index - 1] + (level - before) * (time[index] - time[index - 1]) / (now - before)
     edge = "rising" if rising else "falling"
     raise MeasureError(f"no {edge} crossing of {level:g} after {after * 1e9:.3f} ns")
+
+
+def crossings(time, signal, level, rising=True):
+    """Every crossing of level in the given direction."""
+    found = []
+    for index in range(1, len(time)):
+        before, now = signal[index - 1], signal[index]
+        if (before < level <= now) if rising else (before > level >= now):
+            found.append(time[index - 1] + (level - before) * (time[index] - time[index - 1]) / (now - before))
+    return found
+
+
+def transition(time, signal, start, stop):
+    """Time from the first crossing of start to the next crossing of stop, in the direction from start to stop."""
+    rising = stop > start
+    begin = crossing(time, signal, start, time[0], rising)
+    return crossing(time, signal, stop, begin, rising) - begin
 
 
 def last_exit(time, signal, centre, band, after):
@@ -198,24 +238,88 @@ def startup(time, vout, vref, reset):
     return [("t_start_ns", 1e9 * start), ("peak_mv", 1e3 * peak)]
 
 
-MEASURES = {"regulation": regulation, "step": step, "rise": rise, "startup": startup}
+def unit(time, hold, gate):
+    """i_unit_ua of the weakest unit, i_off_na with every unit off, and edge_ps, the slower edge of unit 0's gate."""
+    # VHOLD takes in what the units deliver, so their current counts positive here
+    starts = [4.5e-9 + index * UNIT_PITCH for index in range(UNITS)]
+    currents = [mean(time, hold, start, start + 2e-9) for start in starts]
+    weakest = min(currents)
+    if weakest <= 0:
+        raise MeasureError(f"unit {currents.index(weakest)} delivers no current")
+    off = mean(time, hold, 1e-9, 2e-9)
+
+    # 10 and 90 % of the level at which the gate starts
+    high = gate[0]
+    edge = max(transition(time, gate, 0.9 * high, 0.1 * high), transition(time, gate, 0.1 * high, 0.9 * high))
+    return [("i_unit_ua", 1e6 * weakest), ("i_off_na", 1e9 * off), ("edge_ps", 1e12 * edge)]
+
+
+def comparator(time, supply, clock, up, vref, source, ramp):
+    """offset_mv and kick_mv from the ramp run.
+
+    Each trip point is the ramp's value at the last rising clock edge before UP flips, and the offset is the mean of
+    the rising and falling ramps' trip points minus the VREF source. The kick is the VREF pin's largest excursion
+    from the source once the ramp has started.
+    """
+    half = mean(time, supply, time[0], time[-1]) / 2
+    reference = mean(time, source, time[0], time[-1])
+    edges = crossings(time, clock, half)
+    trips = []
+    for start, rising in ((RAMP_UP, False), (RAMP_DOWN, True)):
+        flip = crossing(time, up, half, start, rising)
+        deciding = [edge for edge in edges if edge < flip]
+        if not deciding:
+            raise MeasureError(f"no clock edge before UP flips at {flip * 1e9:.3f} ns")
+        trips.append(value_at(time, ramp, deciding[-1]))
+
+    low, high = extremes(time, vref, RAMP_UP, time[-1])
+    kick = max(high - reference, reference - low)
+    return [("offset_mv", 1e3 * (sum(trips) / 2 - reference)), ("kick_mv", 1e3 * kick)]
+
+
+def comparator_step(time, supply, clock, up, ckr, gate, isupply):
+    """delay_ns and pair_ns, each the slower direction at 2 mV overdrive, ckr_ns, and iq_ua over whole cycles."""
+    half = mean(time, supply, time[0], time[-1]) / 2
+    edge_rise, edge_fall = crossing(time, clock, half, UP_RISES), crossing(time, clock, half, UP_FALLS)
+    delays = [crossing(time, up, half, UP_RISES) - edge_rise,
+              crossing(time, up, half, UP_FALLS, rising=False) - edge_fall]
+    pair = [crossing(time, gate, half, UP_RISES, rising=False) - edge_rise,
+            crossing(time, gate, half, UP_FALLS) - edge_fall]
+    ckr_delay = crossing(time, ckr, half, CKR_AFTER) - edge_rise
+    if min(delays + pair + [ckr_delay]) <= 0:
+        raise MeasureError("an output moves before its clock edge")
+
+    # ngspice counts a source's current from its plus node, so the block's current is negative
+    start = crossing(time, clock, half, SUPPLY_FROM, rising=False)
+    current = -mean(time, isupply, start, start + SUPPLY_CYCLES * PERIOD)
+    if current <= 0:
+        raise MeasureError("the block draws no current from VSUPPLY")
+    return [("delay_ns", 1e9 * max(delays)), ("pair_ns", 1e9 * max(pair)), ("ckr_ns", 1e9 * ckr_delay),
+            ("iq_ua", 1e6 * current)]
+
+
+MEASURES = {"regulation": regulation, "step": step, "rise": rise, "startup": startup, "unit": unit, "cmp": comparator,
+            "cmp_step": comparator_step}
 
 
 def main(arguments):
-    if len(arguments) not in (1, 2) or arguments[0] not in MEASURES:
-        print(f"usage: measure.py {{{','.join(MEASURES)}}} [TABLE]", file=sys.stderr)
+    if not arguments or arguments[0] not in TABLES or len(arguments) not in (1, 1 + len(TABLES[arguments[0]])):
+        print(f"usage: measure.py {{{','.join(TABLES)}}} [TABLE ...], one TABLE for each that the bench writes",
+              file=sys.stderr)
         return 2
     bench = arguments[0]
-    if len(arguments) == 2:
-        path = arguments[1]
+    if len(arguments) > 1:
+        paths = arguments[1:]
     elif "SIGNOFF_DIR" in os.environ:
-        path = os.path.join(os.environ["SIGNOFF_DIR"], f"{bench}.dat")
+        paths = [os.path.join(os.environ["SIGNOFF_DIR"], f"{table}.dat") for table in TABLES[bench]]
     else:
         print("measure.py: give TABLE, or run it with SIGNOFF_DIR set", file=sys.stderr)
         return 2
+    figures = []
     try:
-        time, columns = read_table(path, COLUMNS[bench])
-        figures = MEASURES[bench](time, *columns)
+        for table, path in zip(TABLES[bench], paths):
+            time, columns = read_table(path, COLUMNS[table])
+            figures += MEASURES[table](time, *columns)
     except MeasureError as error:
         print(f"measure.py {bench}: {error}", file=sys.stderr)
         return 1

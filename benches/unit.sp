@@ -93,55 +93,9 @@ RDRIVE33 drive33 pen1 3k
 .control
 save i(VHOLD) v(xarray.xunit0.gate)
 run
-
-* off current, every unit off
-* A meas prints its own name = value line, so each one is sent to /dev/null to keep it out of the figures.
-let ioff = -1
-meas tran ioff avg i(VHOLD) from=1n to=2n > /dev/null
-if ioff > -1
-  let ioff_na = ioff * 1e9
-  echo "i_off_na = $&ioff_na"
-end
-
-* gate edges of the first unit
-let vhigh = v(xarray.xunit0.gate)[0]
-let vlow10 = 0.1 * vhigh
-let vhigh90 = 0.9 * vhigh
-let tfall = -1
-let trise = -1
-meas tran tfall trig v(xarray.xunit0.gate) val=$&vhigh90 fall=1 targ v(xarray.xunit0.gate) val=$&vlow10 fall=1 > /dev/null
-meas tran trise trig v(xarray.xunit0.gate) val=$&vlow10 rise=1 targ v(xarray.xunit0.gate) val=$&vhigh90 rise=1 > /dev/null
-if tfall > 0
-  if trise > 0
-    let edge_ps = 1e12 * tfall
-    if trise > tfall
-      let edge_ps = 1e12 * trise
-    end
-    echo "edge_ps = $&edge_ps"
-  end
-end
-
-* weakest unit, measured late in its own window
-let k = 0
-let found = 0
-let iweak = 1
-while k < 34
-  let tfrom = 2e-9 + k * 5e-9 + 2.5e-9
-  let tto = tfrom + 2e-9
-  let ion = -1
-  meas tran ion avg i(VHOLD) from=$&tfrom to=$&tto > /dev/null
-  if ion > 0
-    let found = found + 1
-    if ion < iweak
-      let iweak = ion
-    end
-  end
-  let k = k + 1
-end
-if found = 34
-  let i_unit_ua = iweak * 1e6
-  echo "i_unit_ua = $&i_unit_ua"
-end
+set wr_singlescale
+set wr_vecnames
+wrdata unit.dat i(VHOLD) v(xarray.xunit0.gate)
 .endc
 
 .end

@@ -25,6 +25,59 @@ Two decisions a step ripple too much at ff_cold
    Fix: three decisions a step (G_D = 1/3). Its worst case, 11.3 mV at 290 uA and 0.4 ns, is
    under the 12 mV row with little margin, so the unit's spread is held at 5.3 to 5.9.
 
+Pair size and register latency
+   Symptom: in the cycle model a one-unit pair left 29 mV of ripple at ff_cold and never settled,
+   and a four-unit pair gave 21 mV. An integral latency of 2.3 ns, past the next clock edge, took
+   the undershoot at ss_hot from 60 to 84 mV and the settling from 87 to 149 ns.
+   Cause: a small pair cannot break the double integrator, a large one is itself a coarse step,
+   and a register that acts after the next decision adds a cycle of delay to the integral path.
+   Fix: a pair of two units, and EN settled before the next CLK edge (1.9 ns). The rows are in
+   the ``make model`` report.
+
+Comparator
+----------
+
+Latch node shared with a port
+   Symptom: the SR latch never changed state.
+   Cause: an internal net ``up`` was the same net as the port ``UP``, because ngspice ignores
+   case.
+   Fix: the internal nets were renamed.
+
+Hysteresis from the latch load
+   Symptom: a NAND SR latch on the StrongARM outputs gave several mV of hysteresis.
+   Cause: the latch's input capacitance depends on its state, so the two StrongARM outputs were
+   loaded unequally.
+   Fix: each StrongARM output drives one inverter only. UP and its complement are driven during
+   evaluation and held through precharge by a cross-coupled keeper pair, which is the SR latch of
+   this design.
+
+Slow fall of PEN
+   Symptom: with a NOR latch, PEN fell 1.1 ns after CLK at ss_hot.
+   Cause: the series PMOS of the NOR gate and one more stage on the way to the pair.
+   Fix: PEN is driven straight from the decision pulses, with a keeper, so the pair switches one
+   stage after the latch. The cmp bench gives 0.86 ns at ss_hot against the 0.5 ns budget, which
+   is still missed.
+
+CKR polarity
+   Symptom: with three stages after the buffered clock, CKR came out in phase with CLK.
+   Fix: four stages, so that CKR follows the falling clock edge. It rises 1.12 to 1.28 ns after
+   CLK over the three corners.
+
+Memory of the last decision
+   Symptom: at ss_hot a 0.5 um output precharge against a 2 um latch PMOS left several mV of the
+   previous decision in the next one.
+   Fix: stronger precharge devices (0.7 um on the outputs).
+
+Offset, speed and current of the StrongARM
+   Symptom: with the kit's mismatch models the offset sigma is about 10 mV at tt against the
+   3 mV budget, CLK to UP is 0.75 ns at ss_hot against 0.35 ns, and the block draws 112 uA at tt
+   against 50 uA.
+   Cause: the latch NMOS sets the decision at 1.08 V, because the latch's common mode settles
+   near 0.52 V where both latch devices are subthreshold at ss_hot. The input pair's own channel
+   charge costs about 28 uA.
+   Fix: none yet. Wider or longer latch devices and a double-tail variant did not help. A
+   preamplifying first stage is the next step, in release 0.2 with the mismatch run.
+
 Power unit
 ----------
 

@@ -170,7 +170,11 @@ def report(arguments):
     for label, changes in (("plain loop", {"pair_units": 0, "decisions": 1}),
                            ("pair, 2 decisions", {"decisions": 2}),
                            ("pair, 3 decisions", {}),
-                           ("pair, 4 decisions", {"decisions": 4})):
+                           ("pair, 4 decisions", {"decisions": 4}),
+                           ("one-unit pair, 3 decisions", {"pair_units": 1}),
+                           ("four-unit pair, 3 decisions", {"pair_units": 4}),
+                           ("pair, 3 decisions, integral 1.5 ns", {"integral_latency": 1.5e-9}),
+                           ("pair, 3 decisions, integral 2.3 ns", {"integral_latency": 2.3e-9})):
         worst = sweep("ff_cold", currents, latencies if changes.get("pair_units", 2) else [0.5e-9], **changes)
         ss_hot = corner_loop("ss_hot", **changes)
         ss_undershoot, ss_settle = load_step(ss_hot)
