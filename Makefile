@@ -7,13 +7,17 @@ CORNERS := tt ss_hot ff_cold
 BENCH ?= step
 CORNER ?= tt
 
-.PHONY: all test sim demo model signoff clean
+.PHONY: all test sim demo model signoff clean packages
 
 all: rtl
 
 include rtl/build.mk
 
-test: rtl
+# Python packages that the tests and plots import, from PyPI by name
+packages:
+	@$(PYTHON) -c "import pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib
+
+test: rtl packages
 	$(PYTHON) -m pytest -q tests
 
 sim: rtl
@@ -21,7 +25,7 @@ sim: rtl
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)': choose one of $(CORNERS)" >&2; exit 2;; esac
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-demo: rtl
+demo: rtl packages
 	signoff sim $(CONFIG) step --corner tt --at vref=0.9
 	$(PYTHON) benches/plot_step.py build/signoff/sawreg.sim.step/spec/step/tt_vref_0.9/step.dat build/demo_step.png
 

@@ -129,5 +129,13 @@ Whole-circuit run time
    ``method=gear reltol=1e-4``.
    Cause: every clock cycle has a dozen fast edges in the comparator, so the time step averages
    10 ps whatever the .tran step.
-   Fix: ``reltol=1e-3`` with trapezoidal integration, which ran the same 100 ns of the deck in
-   11.8 s against 29.7 s.
+   Fix: ``reltol=1e-3``, which ran the same 100 ns of the deck in 15.0 s with gear integration
+   against 29.7 s.
+
+Time step too small with trapezoidal integration
+   Symptom: with ``reltol=1e-3`` and the default trapezoidal method, the regulation bench at
+   ff_cold, VREF 0.95 V and mismatch sample 3 stopped at 95 ns with ``Timestep too small``.
+   Cause: not traced to a device. Trapezoidal integration is prone to numerical ringing on fast
+   edges, which gear integration damps.
+   Fix: ``method=gear reltol=1e-3`` for every run. The same sample then ran to the end (err_mv
+   of 11.9 and 11.4 mV). Trapezoidal integration had been 20 % faster.
