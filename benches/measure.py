@@ -30,8 +30,8 @@ TABLES = {"regulation": ["regulation"], "step": ["step"], "rise": ["rise"], "sta
 
 # Columns that each deck writes with wrdata, after the time column
 COLUMNS = {
-    "regulation": ["v(vout)", "v(vref_source)", "i(vload)", "i(vsupply)"],
-    "step": ["v(vout)", "v(vref_source)", "i(vload)", "v(vin_source)", "v(xdut.pen)", "v(xdut.phase0)", "v(xdut.phase1)",
+    "regulation": ["v(vout)", "v(vref_source)", "v(load_ma)", "i(vload)", "i(vsupply)"],
+    "step": ["v(vout)", "v(vref_source)", "v(load_ma)", "v(vin_source)", "v(xdut.pen)", "v(xdut.phase0)", "v(xdut.phase1)",
              "v(xdut.dir)"] + [f"v(xdut.en{index})" for index in range(32)],
     "rise": ["v(vout)", "v(vref_source)"],
     "startup": ["v(vout)", "v(vref_source)", "v(rst_source)"],
@@ -172,26 +172,31 @@ def plateaus(time, load, level, tolerance=0.01):
     return best
 
 
-def regulation(time, vout, vref, iload, isupply):
-    """err_mv at 0.1 and 1.5 mA, ripple_mv at 1 mA and iq_ua at 0.1 mA, each over the last 100 cycles of its plateau."""
+def regulation(time, vout, vref, programme, iload, isupply):
+    """err_mv at 0.1 and 1.5 mA, ripple_mv at 1 mA and iq_ua at 0.1 mA, each over the last 100 cycles of its plateau.
+
+    The plateaus are found on the programmed load (in mA), because the sink fades when VOUT collapses.
+    """
     supply = [-value for value in isupply]  # ngspice counts a source's current from its plus node, so a supplied current is negative
+    programme = [1e-3 * value for value in programme]
     figures = []
     for level in (0.1e-3, 1.5e-3):
-        _, stop = plateaus(time, iload, level)
+        _, stop = plateaus(time, programme, level)
         start = stop - CYCLES * PERIOD
         figures.append(("err_mv", 1e3 * (mean(time, vout, start, stop) - mean(time, vref, start, stop))))
-    _, stop = plateaus(time, iload, 1e-3)
+    _, stop = plateaus(time, programme, 1e-3)
     low, high = extremes(time, vout, stop - CYCLES * PERIOD, stop)
     figures.append(("ripple_mv", 1e3 * (high - low)))
-    _, stop = plateaus(time, iload, 0.1e-3)
+    _, stop = plateaus(time, programme, 0.1e-3)
     start = stop - CYCLES * PERIOD
     figures.append(("iq_ua", 1e6 * (mean(time, supply, start, stop) - mean(time, iload, start, stop))))
     return figures
 
 
-def step(time, vout, vref, iload, supply=None, pen=None, phase0=None, phase1=None, direction=None, *enables):
-    """undershoot_mv and settle_ns of the 0.2 to 0.8 mA step, timed from its midpoint, and the loop state there."""
-    midpoint = crossing(time, iload, 0.5e-3, time[0])
+def step(time, vout, vref, programme, supply=None, pen=None, phase0=None, phase1=None, direction=None, *enables):
+    """undershoot_mv and settle_ns of the 0.2 to 0.8 mA step, timed from the programmed load's midpoint (in mA), and the
+    loop state there."""
+    midpoint = crossing(time, programme, 0.5, time[0])
     if time[-1] < midpoint + 250e-9:
         raise MeasureError("the record ends less than 250 ns after the step")
     before = mean(time, vout, midpoint - 50e-9, midpoint)

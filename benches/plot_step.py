@@ -24,7 +24,7 @@ def main(table, picture):
     axes[0].plot(nanoseconds, [1e3 * v for v in vref], label="VREF", linestyle="--")
     axes[0].set_ylabel("mV")
     axes[0].legend(loc="lower right")
-    axes[1].plot(nanoseconds, [1e3 * i for i in load])
+    axes[1].plot(nanoseconds, load)
     axes[1].set_ylabel("load (mA)")
     axes[2].step(nanoseconds, count, where="post", label="register")
     axes[2].step(nanoseconds, pair, where="post", label="pair")

@@ -12,11 +12,11 @@ VPROFILE load_ma 0 pwl(0 0.1 300n 0.1 400n 1 750n 1 800n 1.5)
 .ic v(vout)={vref}
 
 .control
-save v(vout) v(vref_source) i(vload) i(vsupply)
+save v(vout) v(vref_source) v(load_ma) i(vload) i(vsupply)
 tran 50p 1.2u
 set wr_singlescale
 set wr_vecnames
-wrdata regulation.dat v(vout) v(vref_source) i(vload) i(vsupply)
+wrdata regulation.dat v(vout) v(vref_source) v(load_ma) i(vload) i(vsupply)
 .endc
 
 .end

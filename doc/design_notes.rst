@@ -121,6 +121,17 @@ Missing simulation library
    Fix: ``make`` builds the library before any bench, and the sign-off voids a run whose log
    holds that message.
 
+Benches
+-------
+
+A collapsed output voided the regulation bench
+   Symptom: with the comparator's inputs swapped on purpose, the regulation bench gave no figure
+   (``the load never stays at 1.5 mA for 100 cycles``) instead of a large error.
+   Cause: the measurement found its windows on the drawn load current, and the sink fades below
+   0.1 V, so a collapsed VOUT took the plateaus away with it.
+   Fix: the decks write the programmed load (``v(load_ma)``) and the windows are found on it. A
+   test of the measurement covers a collapsed output.
+
 Simulation
 ----------
 

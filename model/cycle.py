@@ -132,8 +132,8 @@ def load_step(loop, low=0.2e-3, high=0.8e-3, lead_cycles=2000, edge_delay=0.25e-
     step_at = lead_cycles * loop.period + edge_delay
     load = lambda t: high if t >= step_at else low
     times, values, _, _ = simulate(loop, load, step_at + 300e-9, state, breaks=[step_at])
-    current = [load(t) for t in times]
-    figures = dict(measure.step(times, values, [loop.vref] * len(times), current))
+    programme = [1e3 * load(t) for t in times]
+    figures = dict(measure.step(times, values, [loop.vref] * len(times), programme))
     return figures["undershoot_mv"], figures["settle_ns"]
 
 

@@ -30,11 +30,14 @@ def write(path, columns, time, signals):
 
 # Regulation
 
-def regulation_case(offset_low=5e-3, offset_high=-8e-3, ripple=4e-3, iq=40e-6):
-    """Plateaus at 0.1, 1 and 1.5 mA; VOUT sits offset above VREF with a triangle ripple at 1 mA."""
+def regulation_case(offset_low=5e-3, offset_high=-8e-3, ripple=4e-3, iq=40e-6, collapse=False):
+    """Plateaus at 0.1, 1 and 1.5 mA; VOUT sits offset above VREF with a triangle ripple at 1 mA.
+
+    With collapse, VOUT falls to 50 mV on the last plateau and the sink fades to half its programme.
+    """
     time = grid(1.2e-6)
     vref = [0.9] * len(time)
-    load, vout, supply = [], [], []
+    programme, load, vout, supply = [], [], [], []
     for t in time:
         if t < 350e-9:
             current, level = 0.1e-3, offset_low
@@ -47,10 +50,14 @@ def regulation_case(offset_low=5e-3, offset_high=-8e-3, ripple=4e-3, iq=40e-6):
             current, level = 1e-3 + 0.5e-3 * (t - 700e-9) / 50e-9, 0.0
         else:
             current, level = 1.5e-3, offset_high
-        load.append(current)
+        drawn = current
+        if collapse and t >= 750e-9:
+            level, drawn = -0.85, current / 2
+        programme.append(1e3 * current)
+        load.append(drawn)
         vout.append(0.9 + level)
-        supply.append(-(current + iq))
-    return time, vout, vref, load, supply
+        supply.append(-(drawn + iq))
+    return time, vout, vref, programme, load, supply
 
 
 def test_regulation_known_answer():
@@ -68,17 +75,23 @@ def test_regulation_offsets_in_both_orders():
     assert second == pytest.approx([-3.0, 12.0], abs=0.01)
 
 
+def test_regulation_collapsed_output_is_measured():
+    errors = [v for n, v in measure.regulation(*regulation_case(collapse=True)) if n == "err_mv"]
+    assert errors == pytest.approx([5.0, -850.0], abs=0.01)
+
+
 def test_regulation_supply_sign():
-    time, vout, vref, load, supply = regulation_case(iq=40e-6)
+    time, vout, vref, programme, load, supply = regulation_case(iq=40e-6)
     flipped = [-value for value in supply]
-    assert figures(measure.regulation(time, vout, vref, load, flipped))["iq_ua"] == pytest.approx(-240.0, abs=0.01)
+    result = figures(measure.regulation(time, vout, vref, programme, load, flipped))
+    assert result["iq_ua"] == pytest.approx(-240.0, abs=0.01)
 
 
 def test_regulation_needs_each_plateau():
-    time, vout, vref, load, supply = regulation_case()
-    cut = [min(value, 1.2e-3) for value in load]
+    time, vout, vref, programme, load, supply = regulation_case()
+    cut = [min(value, 1.2) for value in programme]
     with pytest.raises(measure.MeasureError, match="1.5 mA"):
-        measure.regulation(time, vout, vref, cut, supply)
+        measure.regulation(time, vout, vref, cut, load, supply)
 
 
 # Step
@@ -101,7 +114,7 @@ def step_case(depth=40e-3, recovery=60e-9, step_at=300.25e-9, stop=650e-9, tail=
         else:
             level = 0.0
         vout.append(0.9 + level)
-    return time, vout, [0.9] * len(time), load
+    return time, vout, [0.9] * len(time), [1e3 * value for value in load]
 
 
 def test_step_known_answer():
