@@ -55,8 +55,9 @@ Slow fall of PEN
    Symptom: with a NOR latch, PEN fell 1.1 ns after CLK at ss_hot.
    Cause: the series PMOS of the NOR gate and one more stage on the way to the pair.
    Fix: PEN is driven straight from the decision pulses, with a keeper, so the pair switches one
-   stage after the latch. The cmp bench gives 0.86 ns at ss_hot against the 0.5 ns budget, which
-   is still missed.
+   stage after the latch. The cmp bench gives 0.82 ns at ss_hot in the CI run against the 0.5 ns
+   budget, which is still missed. The cycle model at ss_hot with a 0.9 ns pair latency gives
+   57 mV of undershoot, so the loop tolerates it.
 
 CKR polarity
    Symptom: with three stages after the buffered clock, CKR came out in phase with CLK.
@@ -70,8 +71,9 @@ Memory of the last decision
 
 Offset, speed and current of the StrongARM
    Symptom: with the kit's mismatch models the offset sigma is about 10 mV at tt against the
-   3 mV budget, CLK to UP is 0.75 ns at ss_hot against 0.35 ns, and the block draws 112 uA at tt
-   against 50 uA.
+   3 mV budget (24 samples in a design run). In the CI run of 2026-12-24, CLK to UP is 0.70 ns at
+   ss_hot against 0.35 ns, and the block draws 112 uA at tt against 50 uA. The mean output with
+   mismatch reaches -20.23 mV at ss_hot in the same run.
    Cause: the latch NMOS sets the decision at 1.08 V, because the latch's common mode settles
    near 0.52 V where both latch devices are subthreshold at ss_hot. The input pair's own channel
    charge costs about 28 uA.

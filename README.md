@@ -27,17 +27,52 @@ register runs in ngspice through d_cosim on a Verilator build. Nothing is drawn 
 
 ## Results
 
-Schematic transistors in ngspice, with the register through d_cosim. The runs are `signoff sim`
-of the bench named, one corner at a time, on the sources of this release (mismatch off unless
-the row says so). Corners: tt is 1.20 V and 25 C, ss_hot is 1.08 V and 85 C, ff_cold is 1.32 V
-and -40 C.
+Every figure below is schematic: transistors in ngspice with the register through d_cosim, from
+the `signoff run` of `.ci/run` on a clean clone on 2026-12-24 (the table is that run's
+`spec/table.md`). Corners: tt is 1.20 V and 25 C, ss_hot is 1.08 V, 85 C and the kit's worst-case
+resistors, ff_cold is 1.32 V, -40 C and best-case resistors, both extremes with the low capacitor
+corner. The mean-output row runs five fixed-seed mismatch samples a corner. The last eight rows
+are the blocks' own design targets, which gate nothing.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Current of the weakest power unit, output held at 0.95 V (1/32 of 1.5 mA) | at least 46.875 | 52.42 | uA | ss_hot vout=0.95 | 52.42 | 204.7 | met on the schematic |
+| Mean output minus reference at 0.1 and 1.5 mA, typical corner | at least -20, at most 20 | 1.645 | mV | tt vref=0.95 | 0.8429 | 1.645 | met on the schematic |
+| Mean output minus reference at 0.1 and 1.5 mA, every corner | at least -20, at most 20 | 2.684 | mV | ff_cold vref=0.8 | 0.3521 | 2.684 | met on the schematic |
+| Mean output minus reference at 0.1 and 1.5 mA, every corner with mismatch, untrimmed | at least -20, at most 20 | -20.23 | mV | ss_hot vref=0.95 sample 5 | -20.23 | 14.55 | missed on the schematic |
+| Steady ripple peak-to-peak at 1 mA | at most 12 | 7.514 | mV | ff_cold vref=0.8 | 0.7981 | 7.514 | met on the schematic |
+| Steady ripple peak-to-peak at 1 mA (stretch) | at most 6 | 7.514 | mV | ff_cold vref=0.8 | 0.7981 | 7.514 | missed on the schematic (stretch) |
+| Supply current beyond the load at 0.1 mA, 500 MHz | at most 150 | 134.7 | uA | tt vref=0.95 | 119.6 | 134.7 | met on the schematic |
+| Supply current beyond the load at 0.1 mA, 500 MHz (stretch) | at most 80 | 134.7 | uA | tt vref=0.95 | 119.6 | 134.7 | missed on the schematic (stretch) |
+| Undershoot for a 0.2 to 0.8 mA load step with 1 ns edges | at most 90 | 53.42 | mV | ss_hot vref=0.95 | 9.357 | 53.42 | met on the schematic |
+| Settling to within 10 mV of the final mean after that step | at most 150 | 82.63 | ns | ss_hot vref=0.95 | 0 | 82.63 | met on the schematic |
+| Rise time for a reference step from 0.90 to 0.95 V at 0.3 mA | at most 100 | 33.76 | ns | ss_hot | 21.69 | 33.76 | met on the schematic |
+| From reset release until the output stays within 30 mV of the reference, at 0.1 mA | at most 2000 | 561.1 | ns | ff_cold vref=0.8 | 302.6 | 561.1 | met on the schematic |
+| Model undershoot against the transistors' for the load step, same corner | at most 15 |  | % |  |  |  | not measured |
+| Failures of the shift register's self-checking bench | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing and antenna violations of the register's flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Weakest unit at ff_cold with the output at 0.80 V (5.3 to 5.9 times the slow, hot minimum) | at least 273, at most 306 | 287 | uA | ff_cold vout=0.8 | 287 | 287 | met on the schematic (stretch) |
+| Off current of all 34 units (10 nA a unit) | at most 340 | 3.546 | nA | ss_hot | 0.9179 | 3.546 | met on the schematic (stretch) |
+| Gate edge of a unit's driver, 10 to 90 % | at most 100 | 67.43 | ps | ss_hot | 44.46 | 67.43 | met on the schematic (stretch) |
+| CLK to UP at 2 mV overdrive | at most 0.35 | 0.7029 | ns | ss_hot | 0.2586 | 0.7029 | missed on the schematic (stretch) |
+| CLK to the proportional pair's gates | at most 0.5 | 0.8219 | ns | ss_hot | 0.3103 | 0.8219 | missed on the schematic (stretch) |
+| Offset with the reference through 1 kOhm and the hold capacitor | at least -3, at most 3 | 1.4 | mV | ss_hot | 1 | 1.4 | met on the schematic (stretch) |
+| CLK to the register's clock CKR | at least 1.1, at most 1.3 | 1.284 | ns | ss_hot | 1.12 | 1.284 | met on the schematic (stretch) |
+| Comparator and clock current at 500 MHz | at most 50 | 112.2 | uA | tt | 112.2 | 112.2 | missed on the schematic (stretch) |
 
-The cycle model (`make model`, model) gives 11.3 mV of ripple at worst at ff_cold over 240 to
-300 uA of unit current and 0.3 to 0.8 ns of pair latency, and 60 mV of undershoot and 87 ns of
-settling at ss_hot. The rows that are not met, or whose part is not built yet, are listed in
-`signoff/pending` with their figures.
+The main figures sit well inside the specification at every corner on the schematic: at worst
+2.7 mV of mean error, 7.5 mV of ripple at 1 mA (ff_cold), 53 mV of undershoot and 83 ns of
+settling (ss_hot), a 34 ns rise and a 561 ns start-up. The one binding miss is the mean output
+with mismatch, -20.23 mV at ss_hot for one sample, which comes from the comparator's offset
+(about 10 mV sigma against a 3 mV budget). It stands in `signoff/pending` with the rows whose part
+is not built yet.
+
+The cycle model (`make model`, model figures) gives 11.3 mV of ripple at worst at ff_cold over
+240 to 300 uA of unit current and 0.3 to 0.8 ns of pair latency, and 60 mV of undershoot and
+87 ns of settling at ss_hot.
 
 ## Getting started
 
@@ -63,7 +98,24 @@ of this release.
 
 ## Simulation time
 
-BENCH_TIMES
+The same CI run took 29 minutes 51 seconds on 8 cores, of which the sign-off took 1777 s, with
+193 core-minutes in all. Each run is one ngspice process on one thread, with `method=gear
+reltol=1e-3`. The whole circuit costs about 180 core-seconds a simulated microsecond, because the
+comparator's fast edges hold the time step near 15 ps whatever the .tran step. The table is
+printed by `benches/bench_times.py` at the end of every CI run (wall time of each run while eight
+ran at once).
+
+| bench | runs | simulated us | core-seconds | core-seconds per us |
+|---|---|---|---|---|
+| unit | 7 | 1.20 | 36 | 30 |
+| cmp | 3 | 1.32 | 46 | 35 |
+| regulation | 36 | 43.20 | 7753 | 179 |
+| step | 6 | 4.20 | 763 | 182 |
+| rise | 3 | 1.35 | 272 | 202 |
+| startup | 6 | 13.20 | 2265 | 172 |
+
+The planted faults reran their rows in 223 s. On a machine with 2 cores the sign-off would take
+about four times as long.
 
 ## Layout of the repository
 
