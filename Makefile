@@ -1,6 +1,7 @@
 # Sawreg build, tests and simulation
 
 PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/sawreg.toml
 BENCHES := unit cmp regulation step rise startup
 CORNERS := tt ss_hot ff_cold

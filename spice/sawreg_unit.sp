@@ -10,6 +10,6 @@ XMDP gate EN VIN VIN sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u p
 XMSW drain gate VIN VIN sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ takes a quarter of the 0.13 V at ss_hot, 52 uA there
 
 * degeneration
-XRDG drain VOUT VSS rppd w=2u l=13u b=0 m=1 $ 1.9 kOhm holds ff_cold to 5.5 times ss_hot, 2 um wide for 0.15 mA/um
+XRDG drain VOUT VSS rppd w=2u l=13u b=0 $ 1.9 kOhm holds ff_cold to 5.5 times ss_hot, 2 um wide for 0.15 mA/um
 
 .ends sawreg_unit

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "shift_order.sp"
 SUBCIRCUIT = ROOT / "spice" / "sawreg_shift.sp"
 RUNS = ROOT / "build" / "work" / "reg"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+PDK = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 # count, phase, direction after each sequence of the deck
 STATES = {
