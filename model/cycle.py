@@ -109,11 +109,15 @@ def _conducting(loop, state):
     return state.count + (loop.pair_units if state.pair_on else 0)
 
 
-def steady_state(loop, load_current, cycles=3000):
-    """Count near balance, then run long enough to forget the start."""
+def balanced(loop, load_current):
+    """VOUT at VREF with the count that, with the pair on half the time, carries the load."""
     balance = load_current / loop.unit_current - loop.pair_units / 2
-    state = State(vout=loop.vref, count=max(0, min(loop.units, round(balance))))
-    return simulate(loop, lambda t: load_current, cycles * loop.period, state)
+    return State(vout=loop.vref, count=max(0, min(loop.units, round(balance))))
+
+
+def steady_state(loop, load_current, cycles=3000):
+    """Start near balance, then run long enough to forget the start."""
+    return simulate(loop, lambda t: load_current, cycles * loop.period, balanced(loop, load_current))
 
 
 def ripple(loop, load_current=1e-3):
@@ -127,8 +131,7 @@ def ripple(loop, load_current=1e-3):
 
 def load_step(loop, low=0.2e-3, high=0.8e-3, lead_cycles=2000, edge_delay=0.25e-9):
     """Undershoot and settling of the load step, with its midpoint edge_delay after a clock edge."""
-    balance = low / loop.unit_current - loop.pair_units / 2
-    state = State(vout=loop.vref, count=max(0, min(loop.units, round(balance))))
+    state = balanced(loop, low)
     step_at = lead_cycles * loop.period + edge_delay
     load = lambda t: high if t >= step_at else low
     times, values, _, _ = simulate(loop, load, step_at + 300e-9, state, breaks=[step_at])
@@ -163,7 +166,7 @@ def sweep(name, currents, latencies, **changes):
     return worst
 
 
-def report(arguments):
+def report():
     rows = []
     currents = [240e-6 + 10e-6 * index for index in range(7)]
     latencies = [0.3e-9, 0.4e-9, 0.5e-9, 0.6e-9, 0.7e-9, 0.8e-9]
@@ -194,7 +197,7 @@ def main(argv=None):
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     arguments = parser.parse_args(argv)
     if arguments.command == "report":
-        return report(arguments)
+        return report()
     loop = corner_loop(arguments.corner)
     peak, error = ripple(loop)
     undershoot, settle = load_step(loop)
