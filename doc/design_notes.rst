@@ -25,14 +25,27 @@ Two decisions a step ripple too much at ff_cold
    Fix: three decisions a step (G_D = 1/3). Its worst case, 11.3 mV at 290 uA and 0.4 ns, is
    under the 12 mV row with little margin, so the unit's spread is held at 5.3 to 5.9.
 
-Pair size and register latency
+Pair size
    Symptom: in the cycle model a one-unit pair left 29 mV of ripple at ff_cold and never settled,
-   and a four-unit pair gave 21 mV. An integral latency of 2.3 ns, past the next clock edge, took
-   the undershoot at ss_hot from 60 to 84 mV and the settling from 87 to 149 ns.
-   Cause: a small pair cannot break the double integrator, a large one is itself a coarse step,
-   and a register that acts after the next decision adds a cycle of delay to the integral path.
-   Fix: a pair of two units, and EN settled before the next CLK edge (1.9 ns). The rows are in
-   the ``make model`` report.
+   and a four-unit pair gave 21 mV.
+   Cause: a small pair cannot break the double integrator, and a large one is itself a coarse
+   step.
+   Fix: a pair of two units. The rows are in the ``make model`` report.
+
+Integral latency past the next clock edge
+   Symptom: the first cycle model gave 84 mV of undershoot and 149 ns of settling at ss_hot for an
+   integral latency of 2.3 ns, against 60 mV and 87 ns at 1.9 ns, so EN looked bound to settle
+   before the next CLK edge.
+   Cause: the model scheduled the whole count at every decision from the conducting count. With
+   the latency above one period, the next decision was taken before the last step conducted and
+   scheduled the same count again, which halved the integral gain. The register itself steps
+   from its own count.
+   Fix: the model keeps the register's count, updated at each decision, and the conducting count
+   follows it after the latency. ``make model`` now gives 59.7, 60.3, 61.0 and 61.4 mV of
+   undershoot and 86.6 to 88.1 ns of settling at ss_hot for 1.5, 1.9, 2.3 and 2.6 ns, and 63.7 mV
+   and 121 ns for 4 ns, which is a register acting on the previous decision. EN may therefore
+   land after the next CLK edge, but the register must take the current decision. A test holds
+   the undershoot continuous across 1.9 and 2.1 ns.
 
 Comparator
 ----------

@@ -39,10 +39,15 @@ class Loop:
 @dataclasses.dataclass
 class State:
     vout: float
-    count: int = 0
+    count: int = 0                # units of the register that conduct
     pair_on: bool = False
     direction: bool = False       # the stored decision of the current run
     phase: int = 0                # agreeing decisions stored in that run
+    register: int | None = None   # the register's own count, which the conducting count follows
+
+    def __post_init__(self):
+        if self.register is None:
+            self.register = self.count
 
 
 def settle_node(loop, vout, units, load, duration):
@@ -56,7 +61,7 @@ def settle_node(loop, vout, units, load, duration):
 
 def register_step(loop, state, up):
     """Next count, direction and phase of the register after one decision."""
-    count, direction, phase = state.count, state.direction, state.phase
+    count, direction, phase = state.register, state.direction, state.phase
     if up == direction and phase > 0:
         phase += 1
     else:
@@ -72,6 +77,8 @@ def simulate(loop, load, stop, state=None, start=0.0, breaks=()):
 
     Clock edges fall at whole periods from start. The comparator decides on VOUT at the edge, the
     pair follows after pair_latency, and the register's new count conducts after integral_latency.
+    The register steps from its own count, so a latency beyond one period delays a step but never
+    undoes one.
     """
     state = state or State(vout=loop.vref)
     times, values, counts = [start], [state.vout], [state.count]
@@ -92,7 +99,8 @@ def simulate(loop, load, stop, state=None, start=0.0, breaks=()):
             state.count = value
         elif action == "decide":
             up = state.vout + loop.offset < loop.vref
-            count, state.direction, state.phase = register_step(loop, state, up)
+            state.register, state.direction, state.phase = register_step(loop, state, up)
+            count = state.register
             for entry in ((moment + loop.pair_latency, "pair", up), (moment + loop.integral_latency, "register", count),
                           (moment + loop.period, "decide", None)):
                 heapq.heappush(queue, (entry[0], order, entry[1], entry[2]))
@@ -177,7 +185,9 @@ def report():
                            ("one-unit pair, 3 decisions", {"pair_units": 1}),
                            ("four-unit pair, 3 decisions", {"pair_units": 4}),
                            ("pair, 3 decisions, integral 1.5 ns", {"integral_latency": 1.5e-9}),
-                           ("pair, 3 decisions, integral 2.3 ns", {"integral_latency": 2.3e-9})):
+                           ("pair, 3 decisions, integral 2.3 ns", {"integral_latency": 2.3e-9}),
+                           ("pair, 3 decisions, integral 2.6 ns", {"integral_latency": 2.6e-9}),
+                           ("pair, 3 decisions, integral 4.0 ns", {"integral_latency": 4.0e-9})):
         worst = sweep("ff_cold", currents, latencies if changes.get("pair_units", 2) else [0.5e-9], **changes)
         ss_hot = corner_loop("ss_hot", **changes)
         ss_undershoot, ss_settle = load_step(ss_hot)

@@ -37,8 +37,8 @@ def test_register_steps_once_every_three_agreeing_decisions():
     state = cycle.State(vout=0.9, count=5)
     counts = []
     for up in [True] * 6 + [False] * 3 + [True, False, True]:
-        state.count, state.direction, state.phase = cycle.register_step(tt, state, up)
-        counts.append(state.count)
+        state.register, state.direction, state.phase = cycle.register_step(tt, state, up)
+        counts.append(state.register)
     assert counts == [5, 5, 6, 6, 6, 7, 7, 7, 6, 6, 6, 6]
 
 
@@ -58,6 +58,23 @@ def test_pair_acts_after_its_latency():
     assert max(before) == pytest.approx(0.899, abs=1e-12)
     # two units for 1.4 ns: 2 x 110 uA x 1.4 ns / 200 pF
     assert after[-1] - 0.899 == pytest.approx(1.54e-3, rel=0.02)
+
+
+def test_register_steps_from_its_own_count_while_the_last_step_is_in_flight():
+    # With 2.5 ns of latency the second step is decided before the first conducts, so it must
+    # build on the register's count, not on the conducting one.
+    tt = loop(decisions=1, integral_latency=2.5e-9, pair_units=0)
+    _, _, counts, state = cycle.simulate(tt, lambda t: 0.0, 4.6e-9, cycle.State(vout=0.8, count=5))
+    # decisions at 0, 2 and 4 ns; the first two steps conduct at 2.5 and 4.5 ns
+    assert state.register == 8
+    assert counts[-1] == 7
+
+
+def test_undershoot_is_continuous_across_one_period_of_integral_latency():
+    before = cycle.load_step(cycle.corner_loop("ss_hot", integral_latency=1.9e-9))
+    after = cycle.load_step(cycle.corner_loop("ss_hot", integral_latency=2.1e-9))
+    assert after[0] == pytest.approx(before[0], rel=0.1)
+    assert after[0] < 70
 
 
 def test_step_is_worse_with_fewer_units():
