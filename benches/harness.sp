@@ -6,8 +6,9 @@
 VSUPPLY vin_source 0 {vdd}
 RSUPPLY vin_source vin 0.2
 
-* 500 MHz clock through 50 Ohm, rising edges 0.525 ns after each whole period
-VCLK clk_source 0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
+* 500 MHz clock through 50 Ohm, rising edges 0.525 ns after each whole period, duty 45 to 55 %
+.param duty=0.5
+VCLK clk_source 0 pulse(0 {vdd} 0.5n 50p 50p {duty * 2n - 50p} 2n)
 RCLK clk_source clk 50
 
 * reference and reset through 1 kOhm

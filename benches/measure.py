@@ -31,8 +31,8 @@ TABLES = {"regulation": ["regulation"], "step": ["step"], "rise": ["rise"], "sta
 # Columns that each deck writes with wrdata, after the time column
 COLUMNS = {
     "regulation": ["v(vout)", "v(vref_source)", "v(load_ma)", "i(vload)", "i(vsupply)"],
-    "step": ["v(vout)", "v(vref_source)", "v(load_ma)", "v(vin_source)", "v(xdut.pen)", "v(xdut.phase0)", "v(xdut.phase1)",
-             "v(xdut.dir)"] + [f"v(xdut.en{index})" for index in range(32)],
+    "step": ["v(vout)", "v(vref_source)", "v(load_ma)", "v(vin_source)", "v(clk)", "v(xdut.ckr)", "v(xdut.pen)",
+             "v(xdut.phase0)", "v(xdut.phase1)", "v(xdut.dir)"] + [f"v(xdut.en{index})" for index in range(32)],
     "rise": ["v(vout)", "v(vref_source)"],
     "startup": ["v(vout)", "v(vref_source)", "v(rst_source)"],
     "unit": ["i(vhold)", "v(xarray.xunit0.gate)"],
@@ -193,9 +193,10 @@ def regulation(time, vout, vref, programme, iload, isupply):
     return figures
 
 
-def step(time, vout, vref, programme, supply=None, pen=None, phase0=None, phase1=None, direction=None, *enables):
-    """undershoot_mv and settle_ns of the 0.2 to 0.8 mA step, timed from the programmed load's midpoint (in mA), and the
-    loop state there."""
+def step(time, vout, vref, programme, supply=None, clock=None, ckr=None, pen=None, phase0=None, phase1=None,
+         direction=None, *enables):
+    """undershoot_mv and settle_ns of the 0.2 to 0.8 mA step, timed from the programmed load's midpoint (in mA), the
+    loop state there and the register's timing just after it."""
     midpoint = crossing(time, programme, 0.5, time[0])
     if time[-1] < midpoint + 250e-9:
         raise MeasureError("the record ends less than 250 ns after the step")
@@ -207,7 +208,38 @@ def step(time, vout, vref, programme, supply=None, pen=None, phase0=None, phase1
     figures = [("undershoot_mv", 1e3 * (before - low)), ("settle_ns", 1e9 * settle)]
     if supply is not None:
         figures += loop_state(time, midpoint, supply, pen, phase0, phase1, direction, enables)
+        figures += register_timing(time, midpoint, supply, clock, ckr, enables)
     return figures
+
+
+def register_timing(time, instant, supply, clock, ckr, enables):
+    """ckr_ns, from the first CKR edge after an instant back to the CLK edge before it, and en_ns, from the first EN
+    change after the instant back to the CLK edge behind the CKR edge that clocked it."""
+    half = value_at(time, supply, instant) / 2
+    clock_edges = crossings(time, clock, half)
+
+    def clocking_edge(moment):
+        earlier = [edge for edge in clock_edges if edge < moment]
+        if not earlier:
+            raise MeasureError(f"no CLK edge before {moment * 1e9:.3f} ns")
+        return earlier[-1]
+
+    ckr_edge = crossing(time, ckr, half, instant)
+    changes = []
+    for signal in enables:
+        for rising in (True, False):
+            try:
+                changes.append(crossing(time, signal, half, instant, rising))
+            except MeasureError:
+                pass
+    if not changes:
+        raise MeasureError(f"no EN line moves after {instant * 1e9:.3f} ns")
+    change = min(changes)
+    ckr_edges = [edge for edge in crossings(time, ckr, half) if edge < change]
+    if not ckr_edges:
+        raise MeasureError(f"no CKR edge before the EN change at {change * 1e9:.3f} ns")
+    return [("ckr_ns", 1e9 * (ckr_edge - clocking_edge(ckr_edge))),
+            ("en_ns", 1e9 * (change - clocking_edge(ckr_edges[-1])))]
 
 
 def loop_state(time, instant, supply, pen, phase0, phase1, direction, enables):

@@ -12,8 +12,8 @@ import measure  # noqa: E402
 
 def main(table, picture):
     time, columns = measure.read_table(table, measure.COLUMNS["step"])
-    vout, vref, load, supply, pen = columns[:5]
-    enables = columns[8:]
+    vout, vref, load, supply, _, _, pen = columns[:7]
+    enables = columns[10:]
     half = supply[0] / 2
     count = [sum(signal[index] > half for signal in enables) for index in range(len(time))]
     pair = [2 * (value > half) for value in pen]

@@ -12,7 +12,7 @@ VPROFILE load_ma 0 pwl(0 0.2 400.275n 0.2 401.275n 0.8)
 .ic v(vout)={vref}
 
 .control
-save v(vout) v(vref_source) v(load_ma) v(vin_source) v(xdut.pen) v(xdut.phase0) v(xdut.phase1)
+save v(vout) v(vref_source) v(load_ma) v(vin_source) v(clk) v(xdut.ckr) v(xdut.pen) v(xdut.phase0) v(xdut.phase1)
 + v(xdut.dir) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5) v(xdut.en6)
 + v(xdut.en7) v(xdut.en8) v(xdut.en9) v(xdut.en10) v(xdut.en11) v(xdut.en12) v(xdut.en13)
 + v(xdut.en14) v(xdut.en15) v(xdut.en16) v(xdut.en17) v(xdut.en18) v(xdut.en19) v(xdut.en20)
@@ -21,7 +21,7 @@ save v(vout) v(vref_source) v(load_ma) v(vin_source) v(xdut.pen) v(xdut.phase0) 
 tran 50p 700n
 set wr_singlescale
 set wr_vecnames
-wrdata step.dat v(vout) v(vref_source) v(load_ma) v(vin_source) v(xdut.pen) v(xdut.phase0)
+wrdata step.dat v(vout) v(vref_source) v(load_ma) v(vin_source) v(clk) v(xdut.ckr) v(xdut.pen) v(xdut.phase0)
 + v(xdut.phase1) v(xdut.dir) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5)
 + v(xdut.en6) v(xdut.en7) v(xdut.en8) v(xdut.en9) v(xdut.en10) v(xdut.en11) v(xdut.en12)
 + v(xdut.en13) v(xdut.en14) v(xdut.en15) v(xdut.en16) v(xdut.en17) v(xdut.en18) v(xdut.en19)

@@ -8,14 +8,22 @@
 * Input pins
 * Pin loads from sg13g2_stdcell_slow_1p08V_125C.lib. RST_N clears both synchroniser stages
 * (2 x sg13g2_dfrbp_1 RESET_B at 4.78 fF), UP enters one sg13g2_buf_1 (A, 2.12 fF) and CKR the
-* root buffer of the clock tree (sg13g2_buf_8 A, 8.00 fF). The bridges switch at half supply
-* and add 1 ps, the same on every input, so UP and CKR arrive in their analog order. The gate
-* delays behind the pins are part of the clock-to-output below.
+* root buffer of the clock tree (sg13g2_buf_8 A, 8.00 fF). The bridges switch at half supply.
 XCRST RST_N VSS cparasitic c=9.56f
 XCUP UP VSS cparasitic c=2.12f
 XCCKR CKR VSS cparasitic c=8.00f
-AIN [%vd(RST_N VSS) %vd(UP VSS) %vd(CKR VSS)] [rst_n_d up_d ckr_d] sawreg_shift_in
-.model sawreg_shift_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+
+* Input timing
+* The flip-flops sample UP as it was one UP-to-D path plus setup before their own clock edge,
+* and their clock edge comes one tree insertion delay after CKR. Delaying UP by the first and
+* CKR by the second makes the simulated register take UP exactly when the slow corner's
+* flip-flops would, so a late decision is a missed one here too.
+ARST [%vd(RST_N VSS)] [rst_n_d] sawreg_shift_reset
+.model sawreg_shift_reset adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+AUP [%vd(UP VSS)] [up_d] sawreg_shift_up
+.model sawreg_shift_up adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.75n fall_delay=0.75n
+ACKR [%vd(CKR VSS)] [ckr_d] sawreg_shift_clock
+.model sawreg_shift_clock adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.19n fall_delay=0.19n
 
 * Register
 * The first node of each vector is its top bit, and the wrapper lists the state vector ahead

@@ -29,6 +29,38 @@ XCOUT VOUT VSS sawreg_cout
 XWUP up VSS cparasitic c=10f $ 100 um from the latch to the register
 XWCKR ckr VSS cparasitic c=10f $ 100 um, the register's clock trunk is inside the register
 XWPEN pen VSS cparasitic c=20f $ 200 um to the two pair units at the row's ends
+XWEN0 en0 VSS cparasitic c=15f $ 150 um of Metal2 from the register's edge to the array's pins
+XWEN1 en1 VSS cparasitic c=15f
+XWEN2 en2 VSS cparasitic c=15f
+XWEN3 en3 VSS cparasitic c=15f
+XWEN4 en4 VSS cparasitic c=15f
+XWEN5 en5 VSS cparasitic c=15f
+XWEN6 en6 VSS cparasitic c=15f
+XWEN7 en7 VSS cparasitic c=15f
+XWEN8 en8 VSS cparasitic c=15f
+XWEN9 en9 VSS cparasitic c=15f
+XWEN10 en10 VSS cparasitic c=15f
+XWEN11 en11 VSS cparasitic c=15f
+XWEN12 en12 VSS cparasitic c=15f
+XWEN13 en13 VSS cparasitic c=15f
+XWEN14 en14 VSS cparasitic c=15f
+XWEN15 en15 VSS cparasitic c=15f
+XWEN16 en16 VSS cparasitic c=15f
+XWEN17 en17 VSS cparasitic c=15f
+XWEN18 en18 VSS cparasitic c=15f
+XWEN19 en19 VSS cparasitic c=15f
+XWEN20 en20 VSS cparasitic c=15f
+XWEN21 en21 VSS cparasitic c=15f
+XWEN22 en22 VSS cparasitic c=15f
+XWEN23 en23 VSS cparasitic c=15f
+XWEN24 en24 VSS cparasitic c=15f
+XWEN25 en25 VSS cparasitic c=15f
+XWEN26 en26 VSS cparasitic c=15f
+XWEN27 en27 VSS cparasitic c=15f
+XWEN28 en28 VSS cparasitic c=15f
+XWEN29 en29 VSS cparasitic c=15f
+XWEN30 en30 VSS cparasitic c=15f
+XWEN31 en31 VSS cparasitic c=15f
 XWVOUT VOUT VSS cparasitic c=50f $ array rail to the capacitor
 
 .ends sawreg_top

@@ -256,6 +256,39 @@ def test_loop_state_refuses_a_broken_thermometer_code():
         measure.loop_state(time, 0.5e-9, supply, pen, phase0, phase1, direction, enables)
 
 
+# Register timing at the step
+
+def timing_case(ckr_delay=1.35e-9, changes=((21.0e-9 + 2.1e-9, 3, True),), instant=20.3e-9, stop=40e-9):
+    """CLK rising at 1 + 2k ns, CKR ckr_delay after each CLK edge, and EN lines that move at the given times."""
+    time = grid(stop)
+    supply = [1.2] * len(time)
+    clock = [1.2 * (((t - 1e-9) % 2e-9) < 1e-9) for t in time]
+    ckr = [1.2 * (((t - 1e-9 - ckr_delay) % 2e-9) < 1e-9) for t in time]
+    enables = [[1.2 * int(index < 5)] * len(time) for index in range(32)]
+    for moment, index, rising in changes:
+        enables[index] = [1.2 * (int(t >= moment) if rising else int(t < moment)) for t in time]
+    return time, instant, supply, clock, ckr, enables
+
+
+def test_register_timing_known_answer():
+    result = figures(measure.register_timing(*timing_case()))
+    assert result["ckr_ns"] == pytest.approx(1.35, abs=0.06)
+    # the EN change at 23.1 ns follows the CKR edge of the CLK edge at 21 ns, so 2.1 ns late
+    assert result["en_ns"] == pytest.approx(2.1, abs=0.06)
+
+
+def test_register_timing_takes_the_first_en_change_in_both_orders():
+    first = timing_case(changes=((23.1e-9, 5, True), (23.4e-9, 4, False)))
+    second = timing_case(changes=((23.4e-9, 5, True), (23.1e-9, 4, False)))
+    assert figures(measure.register_timing(*first))["en_ns"] == pytest.approx(2.1, abs=0.06)
+    assert figures(measure.register_timing(*second))["en_ns"] == pytest.approx(2.1, abs=0.06)
+
+
+def test_register_timing_without_an_en_change_fails():
+    with pytest.raises(measure.MeasureError, match="no EN line"):
+        measure.register_timing(*timing_case(changes=()))
+
+
 # Unit bench
 
 def edge(t, at, width):

@@ -35,8 +35,9 @@ STATES = {
     "release3": (1, 0, 1),
 }
 
-# Liberty clock-to-output at 7 fF is 0.362 ns rising and 0.336 ns falling
-DELAY_NS = {"ckr_to_en_rise_ns": (0.34, 0.40), "ckr_to_en_fall_ns": (0.32, 0.40)}
+# The clock tree's 0.19 ns insertion delay, then Liberty clock-to-output at 7 fF of 0.362 ns
+# rising and 0.336 ns falling
+DELAY_NS = {"ckr_to_en_rise_ns": (0.53, 0.59), "ckr_to_en_fall_ns": (0.51, 0.59)}
 
 LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -128,7 +129,7 @@ def good_output():
     for sample, (count, phase, direction) in STATES.items():
         lines += [f"count_{sample} = {count}", f"misplaced_{sample} = 0",
                   f"phase_{sample} = {phase}", f"direction_{sample} = {direction}"]
-    lines += ["ckr_to_en_rise_ns = 0.369", "ckr_to_en_fall_ns = 0.361", "en_high_v = 1.2"]
+    lines += ["ckr_to_en_rise_ns = 0.559", "ckr_to_en_fall_ns = 0.551", "en_high_v = 1.2"]
     return "\n".join(lines)
 
 

@@ -12,8 +12,8 @@ VVSS vss 0 0
 VCKR ckr_src 0 PULSE(0 {vdd} 0.975n 50p 50p 0.95n 2n)
 RCKR ckr_src ckr 50
 
-* Reset released at 4.5 ns, asserted again at 251.5 ns and released at 258.5 ns
-VRST rst_src 0 PWL(0 0 4.475n 0 4.525n {vdd} 251.475n {vdd} 251.525n 0
+* Reset released at 4.5 ns, asserted again at 252.5 ns and released at 258.5 ns
+VRST rst_src 0 PWL(0 0 4.475n 0 4.525n {vdd} 252.475n {vdd} 252.525n 0
 + 258.475n 0 258.525n {vdd})
 RRST rst_src rst_n 1k
 
@@ -88,7 +88,7 @@ let direction = v(dir) gt half
 
 * Samples 0.9 ns after the edge that completes each sequence
 compose times values 7.9n 9.9n 19.9n 21.9n 23.9n 25.9n 31.9n 37.9n 43.9n 49.9n 53.9n
-+ 237.9n 239.9n 251.4n 252.5n 265.9n 267.9n
++ 237.9n 239.9n 251.9n 253.4n 265.9n 267.9n
 let index = 0
 foreach sample sync dn1 dn6 up1 up2 up3 up6 up9 dn3 hold back full31 full32 sat reset release2 release3
   let at = times[index]
