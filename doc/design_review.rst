@@ -99,3 +99,97 @@ or test that now covers it. A row whose part is not built yet says so and stands
      - err_pct is defined as 100 x abs(model - transistors) / transistors, and its test must take
        a model both too low and too high.
      - Not built yet. The rule stands with the model_agreement row in ``signoff/pending``.
+
+Review of release 0.1
+---------------------
+
+Release 0.1 was read netlist by netlist and bench by bench, its CI was run on a clean clone, the
+step waveforms were read at every corner and the comparator was run with mismatch (V1 to V6). A
+second pass worked the updated plan against the as-built netlists (V7 to V10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V1
+     - The mean output with mismatch reached -20.23 mV at ss_hot. The StrongARM's offset sigma was
+       10 mV at tt, set by the latch NMOS pair (11.2 mV alone) because at 1.08 V the four-high
+       stack decides before the input pair has gained.
+     - high
+     - A dynamic preamplifier with its own tail ahead of the latch (double tail), untrimmed, with
+       the offset sigma budgeted at 4 mV at every corner.
+     - Row ``cmp_offset_sigma`` (20 fixed-seed samples a corner, sigma at most 4 mV) and the
+       locked ``mean_output`` row with five samples a corner.
+   * - V2
+     - CI took 32 minutes on 8 cores before any extraction, 70 % of it in 36 regulation runs of
+       1.2 us.
+     - medium
+     - The regulation deck holds each load only as long as its window needs, 970 ns in all. No
+       required run is dropped.
+     - The README's time table from the CI run.
+   * - V3
+     - CKR follows CLK's falling edge, so the register's sampling point moves with the clock's duty
+       cycle.
+     - medium
+     - The port table states 45 to 55 % duty, and the benches take the duty as a parameter.
+     - ``make crossings`` runs the comparator and step benches at both duty ends at ss_hot and
+       ff_cold (``doc/crossings.rst``).
+   * - V4
+     - The d_cosim bridges left out the clock tree's insertion delay of about 0.19 ns.
+     - medium
+     - The CKR bridge carries 0.19 ns. The flow's own figure replaces it once the flow is built.
+     - ``step`` at every corner, which prints ckr_ns and en_ns; ``tests/test_shift.py`` holds
+       CKR to EN at the insertion delay plus the clock-to-output.
+   * - V5
+     - UP at 0.70 ns and CKR at 1.28 ns left 0.58 ns at ss_hot for the buffer, mux and setup.
+     - medium
+     - The comparator bench prints the gap from UP to CKR at 2 mV and at 0.5 mV of overdrive, and
+       a row holds the 0.5 mV gap against the slow Liberty's path and setup less the insertion
+       delay.
+     - The comparator timing bench at every corner.
+   * - V6
+     - The comparator bench loaded VOUT with a cap_cmim larger than the kit's largest device.
+     - low
+     - The bench loads VOUT with ``sawreg_cout``.
+     - The comparator benches.
+   * - V7
+     - A flip of UP never has more overdrive than one cycle's change of VOUT (1.16 mV at ss_hot),
+       so it resolves later than the 2 mV figure, while the 1 ps input bridge let the register
+       take UP as soon as it moved.
+     - high
+     - The UP bridge carries the UP-to-D path and setup, so every whole-circuit run samples UP
+       when the flip-flops would, and CKR sits later so that a flip at 0.5 mV meets setup at
+       ss_hot and 45 % duty. EN may land after the next CLK edge.
+     - The comparator timing bench at 0.5 mV; ``step`` and ``regulation`` at every corner with the
+       bridge delays; the 45 % duty end in ``make crossings``.
+   * - V8
+     - The cycle model scheduled the whole count from the conducting count at each decision, so
+       an integral latency above one period halved the integral gain (84 mV and 149 ns for
+       2.3 ns).
+     - high
+     - The model keeps the register's own count and lets the conducting count follow it. The
+       latency sweep and its design note were redone (60 to 61 mV and 87 to 88 ns for 1.9 to
+       2.6 ns at ss_hot, model).
+     - ``tests/test_cycle.py`` (undershoot continuous across 1.9 and 2.1 ns; a step decided while
+       the last is in flight); ``make model``.
+   * - V9
+     - The sigma runs, the extracted netlists and the model bench bring the required runs to 28
+       to 33 minutes of simulation before DRC, LVS and extraction.
+     - medium
+     - The offset samples run a short deck of their own, the regulation deck is shorter, and the
+       drawn blocks' configurations run beside the whole-circuit one in CI.
+     - The README's time table and its core-seconds per simulated microsecond on the extracted
+       netlists.
+   * - V10
+     - UP and CKR carried 15 and 21 fF in the top but 2 and 3 fF in the comparator bench, and the
+       EN lines no wire load at all.
+     - medium
+     - The comparator bench loads UP and CKR with the top's wires and the register's pins, and
+       ``sawreg_top`` gives each EN line 15 fF. The step bench prints CKR and EN times at the
+       step.
+     - The comparator timing bench; ``step`` ckr_ns and en_ns at every corner.

@@ -25,6 +25,17 @@ register runs in ngspice through d_cosim on a Verilator build. Nothing is drawn 
  VSS ------------------------------------------------------------ sawreg_cout 200 pF ---+
 ```
 
+## Ports
+
+| port | direction | range | notes |
+|---|---|---|---|
+| VIN | supply | 1.08 to 1.32 V | supply of every block and source of the power units |
+| VSS | supply | 0 V | |
+| VOUT | output | 0.80 to 0.95 V, 0.1 to 1.5 mA | sensed by the comparator on its own line |
+| VREF | input | 0.80 to 0.95 V | gate load and the 10 pF hold only, no DC current |
+| CLK | input | 500 MHz, 0 to VIN, duty 45 to 55 % | the comparator evaluates while CLK is high, and CKR is timed from its falling edge |
+| RST_N | input | 0 to VIN | low clears the register and holds the pair off, so every unit is off |
+
 ## Results
 
 Every figure below is schematic: transistors in ngspice with the register through d_cosim, from
