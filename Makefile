@@ -8,11 +8,24 @@ CORNERS := tt ss_hot ff_cold
 BENCH ?= step
 CORNER ?= tt
 
-.PHONY: all test sim demo model signoff clean packages
+.PHONY: all test sim demo model signoff clean packages crossings layout
 
-all: rtl
+all: rtl layout
 
 include rtl/build.mk
+
+# Drawn blocks, one klayout.db script each
+LAYOUTS := sawreg_array
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout
+	$(KLAYOUT) -rd output=$@ -r $<
+
+doc/%.png: build/layout/%.gds layout/png.py
+	$(KLAYOUT) -rd gds=$< -rd png=$@ -r layout/png.py
 
 # Python packages that the tests and plots import, from PyPI by name
 packages:
@@ -32,6 +45,18 @@ demo: rtl packages
 
 model:
 	$(PYTHON) model/cycle.py report
+
+# Blocks' shortest benches beyond CI's corners, recorded in doc/crossings.rst
+crossings: rtl layout
+	$(PYTHON) benches/crossings.py
+
+# Latch-up tie distance and wide-line spacing of the drawn blocks
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+RULES_GDS := build/layout/sawreg_cmp.gds build/layout/sawreg_array.gds
+
+.PHONY: rules
+rules: $(RULES_GDS)
+	$(KLAYOUT_PYTHON) layout/rules.py $(RULES_GDS)
 
 signoff: rtl
 	signoff run $(CONFIG)

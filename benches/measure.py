@@ -35,7 +35,7 @@ COLUMNS = {
              "v(xdut.phase0)", "v(xdut.phase1)", "v(xdut.dir)"] + [f"v(xdut.en{index})" for index in range(32)],
     "rise": ["v(vout)", "v(vref_source)"],
     "startup": ["v(vout)", "v(vref_source)", "v(rst_source)"],
-    "unit": ["i(vhold)", "v(xarray.xunit0.gate)"],
+    "unit": ["i(vhold)", "gate0"],
     "cmp": ["v(vin)", "v(clk)", "v(up)", "v(vref)", "v(vref_source)", "v(vout_ramp)"],
     "cmp_step": ["v(vin)", "v(clk)", "v(up)", "v(ckr)", "v(xpair0.gate)", "i(vsupply)"],
 }

@@ -93,9 +93,12 @@ RDRIVE33 drive33 pen1 3k
 .control
 save i(VHOLD) v(xarray.xunit0.gate)
 run
+
+* The probe's name changes once the array is extracted, so the table names the gate itself.
+let gate0 = v(xarray.xunit0.gate)
 set wr_singlescale
 set wr_vecnames
-wrdata unit.dat i(VHOLD) v(xarray.xunit0.gate)
+wrdata unit.dat i(VHOLD) gate0
 .endc
 
 .end

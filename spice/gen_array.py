@@ -8,10 +8,6 @@ HERE = Path(__file__).resolve().parent
 INTEGRAL_UNITS = 32
 PAIR_UNITS = 2
 
-# Wire loads of the one-row array, about 34 unit pitches of 5.5 um
-ENABLE_WIRE = "4f"
-RAIL_WIRE = "40f"
-
 # 200 pF from equal plates: 1.5 fF/um2 of area plus 40 aF/um of edge at typ
 CAP_COUNT = 40
 CAP_SIDE = "57.68u"
@@ -35,18 +31,7 @@ def array_netlist():
     lines += ["", "* proportional pair"]
     for k, net in enumerate(pairs):
         lines.append(f"XPAIR{k} {net} VIN VOUT VSS sawreg_unit")
-    lines += ["", "* enable wires"]
-    for net in enables + pairs:
-        lines.append(f"XCW{net} {net} VSS cparasitic c={ENABLE_WIRE}"
-                     " $ 20 um drop into the unit plus the gate stub")
-    lines += [
-        "",
-        "* rails",
-        f"XCWVIN VIN VSS cparasitic c={RAIL_WIRE} $ 190 um rail along the row, 4 um wide",
-        f"XCWVOUT VOUT VSS cparasitic c={RAIL_WIRE} $ 190 um rail along the row, 4 um wide",
-        "",
-        ".ends sawreg_array",
-    ]
+    lines += ["", ".ends sawreg_array"]
     return lines
 
 
