@@ -90,8 +90,43 @@ Offset, speed and current of the StrongARM
    Cause: the latch NMOS sets the decision at 1.08 V, because the latch's common mode settles
    near 0.52 V where both latch devices are subthreshold at ss_hot. The input pair's own channel
    charge costs about 28 uA.
-   Fix: none yet. Wider or longer latch devices and a double-tail variant did not help. A
-   preamplifying first stage is the next step, in release 0.2 with the mismatch run.
+   Fix: the double-tail comparator of release 0.2, in the notes below. It halves the sigma
+   (4.9 mV at tt in a design run) but does not reach the 4 mV budget, and it draws more.
+
+Double-tail latch that never reset
+   Symptom: in the first double-tail design (10 um by 1 um input pair, 0.5 um precharge) the
+   preamplifier nodes rose only to 0.47 V during the low phase at ss_hot and the latch outputs
+   never changed.
+   Cause: the precharge also charges the pair's common source and gate-source capacitance
+   through the pair, more than 100 fF for 10 um2 of input devices.
+   Fix: 5 um2 of input pair (10 um by 0.5 um) and 1 um precharge devices.
+
+Slow double-tail at ss_hot
+   Symptom: CLK to UP at 2 mV was 1.04 ns at ss_hot (probe deck, schematic), and the
+   preamplifier gave only 2.7 times its input before the latch fired.
+   Cause: two clock inverters ahead of the first stage cost 0.15 ns, and a 2 um tail ran the
+   pair in strong inversion, so its nodes fell fast and with little gain.
+   Fix: the first stage is clocked straight from CLK, the tail is 0.6 um, and the latch devices
+   are 3 um wide. CLK to UP became 0.65 ns at ss_hot in the cmp_timing bench.
+
+Latch tail timing sets the offset
+   Symptom: with 20 mismatch samples at tt the sigma moved between 6.5 and 10.5 mV when only the
+   latch tail's clock moved by a few tens of ps, earlier or later.
+   Cause: the preamplifier's difference reaches the latch only while XMRV and XMRR are
+   switching off. A tail that turns on early lets the latch decide on its own devices, and one
+   that turns on late finds both outputs already released.
+   Fix: the latch tail is one inversion after CLK, with the load on that inverter kept as tuned.
+   A tail switched by the preamplifier nodes themselves was 0.4 ns slower at ss_hot.
+
+Offset shares of the double-tail
+   Symptom: 6.5 mV sigma at tt (20 samples, design run, schematic) with 1 um by 0.13 um release
+   devices and 3 um by 0.13 um latch NMOS.
+   Cause: with the others' mismatch removed (mm_ok=0 in a scratch copy) the latch gave 5.5 mV,
+   the release devices 3.6 mV, the input pair 2.5 mV and the rest 0.2 mV.
+   Fix: 0.26 um latch NMOS and 2 um by 0.26 um release devices, which gave 4.9 mV at tt. The
+   ff_cold corner gives 6.7 mV in the cmp bench, so the 4 mV budget is still missed, and the
+   block draws 157 uA at tt in the cmp_timing bench (0.1: 112 uA), mostly the preamplifier's
+   charge (51 uA) and the latch's crowbar current while the release devices still conduct.
 
 Power unit
 ----------
@@ -165,3 +200,61 @@ Time step too small with trapezoidal integration
    edges, which gear integration damps.
    Fix: ``method=gear reltol=1e-3`` for every run. The same sample then ran to the end (err_mv
    of 11.9 and 11.4 mV). Trapezoidal integration had been 20 % faster.
+
+Layout rules
+------------
+
+Two wide lines hid each other's space
+   Symptom: in a first version of ``layout/rules.py``, two Metal1 lines 0.31 um wide and 0.21 um
+   apart over a 20 um run passed M1.e, while a 0.31 um line beside a 0.2 um one at the same space
+   failed.
+   Cause: the check measured Metal1 against its own wide lines (Metal1 shrunk by half the wide
+   width and grown back) with ``separation_check``, which shields by default. When both lines are
+   wide, every edge of the first input lies on an edge of the second, and the space between the
+   lines is shielded. With shielding off the same check finds it.
+   Fix: the wide lines' own ``space_check`` is added to the separation check. The known-answer
+   test ``test_two_wide_lines`` covers M1.e, M3.e, M1.f and TM2.bR.
+
+Layout
+------
+
+Start-up current of a unit
+   Symptom: with the output at 0 V a unit carries 717.5 uA at ff_cold (schematic,
+   ``signoff sim signoff/sawreg.toml unit --corner ff_cold --at vout=0``), 2.5 times the 287 uA
+   at 0.80 V, so the whole array takes 24.4 mA during start-up.
+   Cause: the resistor sees the whole input until the output rises.
+   Fix: VIN and VOUT run on 3 um TopMetal1 straps, rated 45 mA, and each drain line is doubled
+   on Metal2.
+
+pSD gap between the driver and the switch
+   Symptom: DRC found pSD.b (0.31 um) in every unit, between the driver PMOS and the switch.
+   Cause: each pmos PCell draws its own pSD 0.18 um beyond its Activ, which left 0.09 um between
+   the two devices.
+   Fix: a pSD bridge joins them.
+
+EN contact too close to the NMOS
+   Symptom: Gat.d and Cnt.f at the first drain contact of every driver NMOS.
+   Cause: the poly pad of the EN contact reached up to the NMOS Activ.
+   Fix: the pad ends 0.22 um below the Activ and only the gate line continues up.
+
+Buried layer of the NWell tie
+   Symptom: NBL.b (1.5 um) at every NWell tie.
+   Cause: the ntap1 PCell draws nBuLay around its tie, and the DRC deck derives a buried layer
+   from any NWell wider than about 3 um, here the 3.65 um strip over the PMOS, 0.72 um away.
+   Fix: the tie is drawn plainly as Activ, Cont and Metal1 in the NWell.
+
+No subcircuit for the unit in LVS
+   Symptom: LVS stopped with ``the schematic of sawreg_array has no .subckt sawreg_unit``.
+   Cause: the unit is no longer a cell of the sign-off, because a listed parent hides its child's
+   layout, so nothing supplied its subcircuit.
+   Fix: both configurations give the array's schematic as its own netlist and the unit's.
+
+Gate probe renamed on the extracted array
+   Symptom: the unit bench on the extracted array gives no figure, because ``measure.py`` finds
+   the column ``v(xarray.xunit0_gate)`` in ``unit.dat`` where it expects
+   ``v(xarray.xunit0.gate)``.
+   Cause: the extracted netlist is flat with ``x1/n`` named ``x1_n``, and the sign-off rewrites
+   the deck's probe to that name, which ``wrdata`` then uses as the column's name.
+   Fix: the bench copies the gate into a vector of its own (``gate0``) and writes that. The unit
+   row is then met on the extracted array (52.42 uA at ss_hot, ``signoff sim signoff/sawreg.toml
+   unit --corner ss_hot``, and 287.0 uA at ff_cold and 0.80 V).
