@@ -1,14 +1,13 @@
-sawreg comparator bench
+sawreg comparator offset bench
 
 .param vref=0.9
-.param vos=0
-.param ramp=1
-.param step=0
+.param trial_a=-30m
+.param trial_b=30m
 .csparam vdd={vdd}
-.csparam vref_set={vref}
 
 .include ../spice/sawreg_cmp.sp
 .include ../spice/sawreg_unit.sp
+.include ../spice/sawreg_cout.sp
 
 * supplies, the pair on its own so that VSUPPLY carries the block alone
 VSUPPLY VIN 0 {vdd}
@@ -25,62 +24,78 @@ VRST rst_source 0 {vdd}
 RRST rst_source RST_N 1k
 
 * sensed output
-* The first run ramps VOUT by 0.2 mV a cycle, up from 20 ns and down from 240 ns. The second
-* run steps it 2 mV either side of the trip point, below in odd cycles and above in even ones,
-* each step 0.1 ns after the falling clock edge.
-VRAMP vout_ramp 0 PWL(0 {vref+vos-ramp*10m} 20n {vref+vos-ramp*10m} 220n {vref+vos+ramp*10m} 240n {vref+vos+ramp*10m} 440n {vref+vos-ramp*10m})
-VSTEP vout_source vout_ramp PULSE({step} {-step} 2.1n 50p 50p 1.95n 4n)
-RVOUT vout_source VOUT 1
-XCOUT VOUT 0 cap_cmim w=365u l=365u
+* Each run sets VOUT 0.1 ns after every falling clock edge. The edges at 1, 5 and 9 ns see
+* VREF + 30 mV or - 30 mV, which sets the previous decision, and the edges at 7 and 11 ns see the
+* trials: trial A after a low UP, trial B after a high one. The 0.1 Ohm source settles the 200 pF
+* stage in 20 ps.
+VOUTSRC vout_source 0 PWL(0 {vref+30m} 2.1n {vref+30m} 2.15n {vref-30m} 4.1n {vref-30m}
++ 4.15n {vref+30m} 6.1n {vref+30m} 6.15n {vref+trial_a} 8.1n {vref+trial_a} 8.15n {vref-30m}
++ 10.1n {vref-30m} 10.15n {vref+trial_b})
+RVOUT vout_source VOUT 0.1
+XCOUT VOUT 0 sawreg_cout
 
 XDUT CLK VREF VOUT RST_N UP CKR PEN VIN 0 sawreg_cmp
 
-* loads: the proportional pair and the register's D and clock pins
+* loads of sawreg_top: wires, the register's UP pin (sg13g2_buf_1 A) and clock root
+* (sg13g2_buf_8 A), and the proportional pair
+XWUP UP 0 cparasitic c=10f
+XCUP UP 0 cparasitic c=2.12f
+XWCKR CKR 0 cparasitic c=10f
+XCCKR CKR 0 cparasitic c=8f
+XWPEN PEN 0 cparasitic c=20f
 XPAIR0 PEN vin_units unit_out 0 sawreg_unit
 XPAIR1 PEN vin_units unit_out 0 sawreg_unit
 VUNITOUT unit_out 0 {vref}
-XCUP UP 0 cparasitic c=2f
-XCCKR CKR 0 cparasitic c=3f
 
 .control
 let half = vdd / 2
 set wr_singlescale
 set wr_vecnames
 
-* ramp run for the offset and kickback
-save v(VIN) v(CLK) v(UP) v(VREF) v(vref_source) v(vout_ramp)
-tran 50p 440n
-wrdata cmp.dat v(VIN) v(CLK) v(UP) v(VREF) v(vref_source) v(vout_ramp)
-
-* trip point of the ramp run
-* The step run must straddle the trip point, so the deck finds that point itself, by the rule
-* behind offset_mv. Its meas lines go to /dev/null to keep them out of the figures.
-let t_up = -1
-let t_down = -1
-meas tran t_up when v(UP)=$&half fall=1 td=20n > /dev/null
-meas tran t_down when v(UP)=$&half rise=1 td=240n > /dev/null
-let found = 0
-if t_up > 20n
-  if t_down > 240n
-    let found = 1
+* bisection of both trip points
+* The first run puts trial A below and trial B above the search range's ends, the second the
+* other way round, so the ends are tried for both. Every later run halves both brackets, which
+* leaves 0.12 mV after nine halvings. UP is read 1.8 ns after each trial's clock edge, and
+* measure.py judges every run from the waveforms and fails when an end does not bracket.
+set low_a = -30m
+set high_a = 30m
+set low_b = -30m
+set high_b = 30m
+let run = 0
+while run < 11
+  if run = 1
+    alterparam trial_a = 30m
+    alterparam trial_b = -30m
+    reset
   end
-end
-
-* step run at 2 mV overdrive
-* It runs to 41 ns so that the supply current is averaged over whole cycles up to 40.025 ns.
-if found
-  let edge_up = floor((t_up - 1.025n) / 2n) * 2n + 1.025n
-  let edge_down = floor((t_down - 1.025n) / 2n) * 2n + 1.025n
-  let trip_up = vref_set - 10m + 20m * (edge_up - 20n) / 200n
-  let trip_down = vref_set + 10m - 20m * (edge_down - 240n) / 200n
-  let centre = (trip_up + trip_down) / 2 - vref_set
-  alterparam vos = $&centre
-  alterparam ramp = 0
-  alterparam step = 2m
-  reset
-  save v(VIN) v(CLK) v(UP) v(CKR) v(xpair0.gate) i(VSUPPLY)
-  tran 50p 41n
-  wrdata cmp_step.dat v(VIN) v(CLK) v(UP) v(CKR) v(xpair0.gate) i(VSUPPLY)
+  if run > 1
+    let next_a = ($low_a + $high_a) / 2
+    let next_b = ($low_b + $high_b) / 2
+    set next_a = "$&next_a"
+    set next_b = "$&next_b"
+    alterparam trial_a = $next_a
+    alterparam trial_b = $next_b
+    reset
+  end
+  save v(VIN) v(CLK) v(UP) v(VOUT) v(VREF) v(vref_source)
+  tran 50p 12.9n
+  wrdata cmp.dat v(VIN) v(CLK) v(UP) v(VOUT) v(VREF) v(vref_source)
+  set appendwrite
+  meas tran up_a find v(UP) at=8.825n > /dev/null
+  meas tran up_b find v(UP) at=12.825n > /dev/null
+  if run > 1
+    if up_a > half
+      set low_a = $next_a
+    else
+      set high_a = $next_a
+    end
+    if up_b > half
+      set low_b = $next_b
+    else
+      set high_b = $next_b
+    end
+  end
+  let run = run + 1
 end
 .endc
 

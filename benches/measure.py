@@ -12,21 +12,32 @@ CYCLES = 100
 UNITS = 34
 UNIT_PITCH = 5e-9
 
-# Comparator bench: the ramp rises from 20 ns and falls from 240 ns. In the step run UP rises
-# in the cycle after 30 ns and falls in the one after 32 ns, and the supply current is taken
-# over 16 cycles from the falling clock edge after 8 ns. CKR lags its edge by more than half a
-# cycle, so the CKR edge of the clock edge after 30 ns is the first one after 31.5 ns.
-RAMP_UP = 20e-9
-RAMP_DOWN = 240e-9
+# Comparator offset bench: every run holds six clock edges, and those at 7.025 and 11.025 ns see trial A
+# (after a low UP) and trial B (after a high one). UP is read 1.8 ns after each. The first two runs try
+# the ends of the search range, which must bracket both trip points, and the bisection must close to
+# within CONVERGED.
+TRIAL_EDGES = {"a": 3, "b": 5}
+DECISION_AFTER = 1.8e-9
+CONVERGED = 0.5e-3
+
+# Comparator timing bench: in the step run UP rises in the cycle after 30 ns and falls in the one after
+# 32 ns, and the supply current is taken over 16 cycles from the falling clock edge after 8 ns. CKR lags
+# its edge by more than half a cycle, so the CKR edge of the clock edge after 30 ns is the first one
+# after 31.5 ns. In the flip run UP falls in the cycle after 8 ns and rises in the one after 10 ns.
 UP_RISES = 30e-9
 UP_FALLS = 32e-9
 CKR_AFTER = 31.5e-9
 SUPPLY_FROM = 8e-9
 SUPPLY_CYCLES = 16
+FLIP_FALLS = 8e-9
+FLIP_RISES = 10e-9
 
 # Tables that each bench writes, in the order that main reads them
 TABLES = {"regulation": ["regulation"], "step": ["step"], "rise": ["rise"], "startup": ["startup"], "unit": ["unit"],
-          "cmp": ["cmp", "cmp_step"]}
+          "cmp": ["cmp"], "cmp_timing": ["cmp_step", "cmp_flip"]}
+
+# Tables that hold one block for each run of a search
+RUNS = {"cmp"}
 
 # Columns that each deck writes with wrdata, after the time column
 COLUMNS = {
@@ -36,8 +47,9 @@ COLUMNS = {
     "rise": ["v(vout)", "v(vref_source)"],
     "startup": ["v(vout)", "v(vref_source)", "v(rst_source)"],
     "unit": ["i(vhold)", "gate0"],
-    "cmp": ["v(vin)", "v(clk)", "v(up)", "v(vref)", "v(vref_source)", "v(vout_ramp)"],
+    "cmp": ["v(vin)", "v(clk)", "v(up)", "v(vout)", "v(vref)", "v(vref_source)"],
     "cmp_step": ["v(vin)", "v(clk)", "v(up)", "v(ckr)", "v(xpair0.gate)", "i(vsupply)"],
+    "cmp_flip": ["v(vin)", "v(clk)", "v(up)"],
 }
 
 
@@ -45,8 +57,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, names):
-    """Time and the named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_lines(path):
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -54,11 +65,16 @@ def read_table(path, names):
         raise MeasureError(f"cannot read {path}: {error.strerror}") from error
     if not lines:
         raise MeasureError(f"{path} is empty")
+    return lines
+
+
+def parse_block(path, lines, names, first):
+    """Time and the named columns of one header and its rows; first is the header's line number."""
     header = [name.lower() for name in lines[0]]
     if header[0] != "time" or any(name not in header for name in names):
         raise MeasureError(f"{path} has columns {' '.join(header)}, not time {' '.join(names)}")
     rows = []
-    for number, words in enumerate(lines[1:], 2):
+    for number, words in enumerate(lines[1:], first + 1):
         if len(words) != len(header):
             raise MeasureError(f"{path}:{number}: {len(words)} values where the header has {len(header)}")
         try:
@@ -74,6 +90,21 @@ def read_table(path, names):
     if any(not math.isfinite(value) for column in table.values() for value in column):
         raise MeasureError(f"{path} holds a value that is not finite")
     return time, [table[name] for name in names]
+
+
+def read_table(path, names):
+    """Time and the named columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    return parse_block(path, read_lines(path), names, 1)
+
+
+def read_runs(path, names):
+    """Each run of a wrdata file that a deck appended to once a run, as a list of (time, columns)."""
+    lines = read_lines(path)
+    starts = [index for index, words in enumerate(lines) if words[0].lower() == "time"]
+    if not starts or starts[0] != 0:
+        raise MeasureError(f"{path} does not start with a header")
+    ends = starts[1:] + [len(lines)]
+    return [parse_block(path, lines[start:end], names, start + 1) for start, end in zip(starts, ends)]
 
 
 def value_at(time, signal, instant):
@@ -291,27 +322,45 @@ def unit(time, hold, gate):
     return [("i_unit_ua", 1e6 * weakest), ("i_off_na", 1e9 * off), ("edge_ps", 1e12 * edge)]
 
 
-def comparator(time, supply, clock, up, vref, source, ramp):
-    """offset_mv and kick_mv from the ramp run.
+def comparator(runs):
+    """offset_mv and kick_mv from the runs of the bisection.
 
-    Each trip point is the ramp's value at the last rising clock edge before UP flips, and the offset is the mean of
-    the rising and falling ramps' trip points minus the VREF source. The kick is the VREF pin's largest excursion
-    from the source once the ramp has started.
+    Each trial is VOUT minus the VREF source at its clock edge, and its decision is UP 1.8 ns later. A
+    trip point lies halfway between the highest trial that left UP high and the lowest that left it low,
+    and the offset is the mean of the trip points after a low and after a high UP. The kick is the
+    VREF pin's largest excursion from the source after each run's first clock edge.
     """
-    half = mean(time, supply, time[0], time[-1]) / 2
-    reference = mean(time, source, time[0], time[-1])
-    edges = crossings(time, clock, half)
-    trips = []
-    for start, rising in ((RAMP_UP, False), (RAMP_DOWN, True)):
-        flip = crossing(time, up, half, start, rising)
-        deciding = [edge for edge in edges if edge < flip]
-        if not deciding:
-            raise MeasureError(f"no clock edge before UP flips at {flip * 1e9:.3f} ns")
-        trips.append(value_at(time, ramp, deciding[-1]))
+    trials = {name: [] for name in TRIAL_EDGES}
+    kick = 0.0
+    for number, (time, (supply, clock, up, vout, vref, source)) in enumerate(runs, 1):
+        half = mean(time, supply, time[0], time[-1]) / 2
+        reference = mean(time, source, time[0], time[-1])
+        edges = crossings(time, clock, half)
+        if len(edges) <= max(TRIAL_EDGES.values()):
+            raise MeasureError(f"run {number} has {len(edges)} clock edges, not {max(TRIAL_EDGES.values()) + 1}")
+        for name, index in TRIAL_EDGES.items():
+            trial = value_at(time, vout, edges[index]) - reference
+            trials[name].append((trial, value_at(time, up, edges[index] + DECISION_AFTER) > half))
+        low, high = extremes(time, vref, edges[0], time[-1])
+        kick = max(kick, high - reference, reference - low)
+    if len(runs) < 2:
+        raise MeasureError(f"{len(runs)} runs, too few to bracket a trip point")
 
-    low, high = extremes(time, vref, RAMP_UP, time[-1])
-    kick = max(high - reference, reference - low)
-    return [("offset_mv", 1e3 * (sum(trips) / 2 - reference)), ("kick_mv", 1e3 * kick)]
+    trips = []
+    for name, pairs in trials.items():
+        for trial, decided_up in pairs[:2]:
+            if decided_up != (trial < 0):
+                raise MeasureError(f"trip point {name.upper()} lies outside the search range: UP is "
+                                   f"{'high' if decided_up else 'low'} at {1e3 * trial:+.2f} mV")
+        above = max(trial for trial, decided_up in pairs if decided_up)
+        below = min(trial for trial, decided_up in pairs if not decided_up)
+        if above >= below:
+            raise MeasureError(f"trial {name.upper()} is not monotonic: UP high at {1e3 * above:+.3f} mV "
+                               f"and low at {1e3 * below:+.3f} mV")
+        if below - above > CONVERGED:
+            raise MeasureError(f"trip point {name.upper()} is bracketed only to {1e3 * (below - above):.3f} mV")
+        trips.append((above + below) / 2)
+    return [("offset_mv", 1e3 * sum(trips) / 2), ("kick_mv", 1e3 * kick)]
 
 
 def comparator_step(time, supply, clock, up, ckr, gate, isupply):
@@ -335,8 +384,30 @@ def comparator_step(time, supply, clock, up, ckr, gate, isupply):
             ("iq_ua", 1e6 * current)]
 
 
+def comparator_flip(time, supply, clock, up):
+    """delay_flip_ns, CLK to UP for a flip at 0.5 mV overdrive, the slower direction."""
+    half = mean(time, supply, time[0], time[-1]) / 2
+    edge_rise, edge_fall = crossing(time, clock, half, FLIP_RISES), crossing(time, clock, half, FLIP_FALLS)
+    delays = [crossing(time, up, half, FLIP_RISES) - edge_rise,
+              crossing(time, up, half, FLIP_FALLS, rising=False) - edge_fall]
+    if min(delays) <= 0:
+        raise MeasureError("UP moves before its clock edge")
+    if max(delays) >= PERIOD:
+        raise MeasureError("UP does not flip within the cycle")
+    return [("delay_flip_ns", 1e9 * max(delays))]
+
+
+def timing_gaps(figures):
+    """Time from UP to CKR at 2 mV and at a flip's 0.5 mV."""
+    values = dict(figures)
+    return [("gap_ns", values["ckr_ns"] - values["delay_ns"]), ("gap_flip_ns", values["ckr_ns"] - values["delay_flip_ns"])]
+
+
 MEASURES = {"regulation": regulation, "step": step, "rise": rise, "startup": startup, "unit": unit, "cmp": comparator,
-            "cmp_step": comparator_step}
+            "cmp_step": comparator_step, "cmp_flip": comparator_flip}
+
+# Figures that a bench derives from those of its tables
+DERIVED = {"cmp_timing": timing_gaps}
 
 
 def main(arguments):
@@ -355,8 +426,13 @@ def main(arguments):
     figures = []
     try:
         for table, path in zip(TABLES[bench], paths):
-            time, columns = read_table(path, COLUMNS[table])
-            figures += MEASURES[table](time, *columns)
+            if table in RUNS:
+                figures += MEASURES[table](read_runs(path, COLUMNS[table]))
+            else:
+                time, columns = read_table(path, COLUMNS[table])
+                figures += MEASURES[table](time, *columns)
+        if bench in DERIVED:
+            figures += DERIVED[bench](figures)
     except MeasureError as error:
         print(f"measure.py {bench}: {error}", file=sys.stderr)
         return 1

@@ -90,8 +90,8 @@ Offset, speed and current of the StrongARM
    Cause: the latch NMOS sets the decision at 1.08 V, because the latch's common mode settles
    near 0.52 V where both latch devices are subthreshold at ss_hot. The input pair's own channel
    charge costs about 28 uA.
-   Fix: the double-tail comparator of release 0.2, in the notes below. It halves the sigma
-   (4.9 mV at tt in a design run) but does not reach the 4 mV budget, and it draws more.
+   Fix: the double-tail comparator of release 0.2, in the notes below. It brings the sigma to
+   6.6 mV at tt (cmp bench, 20 samples, schematic) but not to the 4 mV budget, and it draws more.
 
 Double-tail latch that never reset
    Symptom: in the first double-tail design (10 um by 1 um input pair, 0.5 um precharge) the
@@ -123,10 +123,13 @@ Offset shares of the double-tail
    devices and 3 um by 0.13 um latch NMOS.
    Cause: with the others' mismatch removed (mm_ok=0 in a scratch copy) the latch gave 5.5 mV,
    the release devices 3.6 mV, the input pair 2.5 mV and the rest 0.2 mV.
-   Fix: 0.26 um latch NMOS and 2 um by 0.26 um release devices, which gave 4.9 mV at tt. The
-   ff_cold corner gives 6.7 mV in the cmp bench, so the 4 mV budget is still missed, and the
-   block draws 157 uA at tt in the cmp_timing bench (0.1: 112 uA), mostly the preamplifier's
-   charge (51 uA) and the latch's crowbar current while the release devices still conduct.
+   Fix: 0.26 um latch NMOS and 2 um by 0.26 um release devices, which gave 4.9 mV at tt in the
+   design run. The committed netlist gives 6.6 mV at tt and 6.7 mV at ff_cold in the cmp bench
+   (20 samples, schematic), so the 4 mV budget is still missed. Note that the mismatch draws
+   follow the order of the devices in the netlist, so a 20-sample sigma moves by about a sixth
+   from one netlist to the next. The block draws 157 uA at tt in the cmp_timing bench (0.1:
+   112 uA), mostly the preamplifier's charge (51 uA) and the latch's crowbar current while the
+   release devices still conduct.
 
 Power unit
 ----------

@@ -7,21 +7,25 @@
 
 * Input pins
 * Pin loads from sg13g2_stdcell_slow_1p08V_125C.lib. RST_N clears both synchroniser stages
-* (2 x sg13g2_dfrbp_1 RESET_B at 4.78 fF), UP enters one sg13g2_buf_1 (A, 2.12 fF) and CKR the
-* root buffer of the clock tree (sg13g2_buf_8 A, 8.00 fF). The bridges switch at half supply.
+* (2 x sg13g2_dfrbp_1 RESET_B at 4.78 fF), UP enters the sg13g2_buf_8 that drives the 35 mux
+* selects (A, 8.00 fF) and CKR the root buffer of the clock tree (sg13g2_buf_8 A, 8.00 fF). The
+* bridges switch at half supply.
 XCRST RST_N VSS cparasitic c=9.56f
-XCUP UP VSS cparasitic c=2.12f
+XCUP UP VSS cparasitic c=8.00f
 XCCKR CKR VSS cparasitic c=8.00f
 
 * Input timing
 * The flip-flops sample UP as it was one UP-to-D path plus setup before their own clock edge,
 * and their clock edge comes one tree insertion delay after CKR. Delaying UP by the first and
-* CKR by the second makes the simulated register take UP exactly when the slow corner's
-* flip-flops would, so a late decision is a missed one here too.
+* CKR by the second makes the simulated register take UP when the slow corner's flip-flops
+* would, so a late decision is a missed one here too. UP to D on the slow Liberty is the
+* sg13g2_buf_8 into 35 mux2 S pins and 40 fF of wire (0.25 ns), sg13g2_mux2_1 S to X (0.275 ns)
+* and sg13g2_dfrbp_1 setup (0.166 ns). The 0.19 ns insertion delay is an estimate until the
+* register has its own clock tree.
 ARST [%vd(RST_N VSS)] [rst_n_d] sawreg_shift_reset
 .model sawreg_shift_reset adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 AUP [%vd(UP VSS)] [up_d] sawreg_shift_up
-.model sawreg_shift_up adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.75n fall_delay=0.75n
+.model sawreg_shift_up adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.69n fall_delay=0.69n
 ACKR [%vd(CKR VSS)] [ckr_d] sawreg_shift_clock
 .model sawreg_shift_clock adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.19n fall_delay=0.19n
 

@@ -373,64 +373,92 @@ def clock(t):
     return 1.2 * (edge(phase, 0.0, 50e-12) - edge(phase, 1e-9, 50e-12))
 
 
-def cmp_ramp_case(trip_up=1.3e-3, trip_down=1.3e-3, fall_to=-10e-3, kicks=((100e-9, 1.5e-3), (300e-9, -1e-3))):
-    """The ramp run with a comparator that trips at VREF + trip_up going up and VREF + trip_down going down.
-
-    UP follows each decision 0.4 ns after its clock edge. The ramp falls from +10 mV to fall_to from 240 ns.
-    A kick is a 2 ns triangle on the VREF pin, and one of 5 mV at 10 ns comes before the ramp starts.
+def cmp_search_case(trip_a=1.3e-3, trip_b=0.4e-3, kick=1.5e-3, runs=11, search=30e-3):
+    """The bisection runs of a comparator whose trip point is VREF + trip_a after a low UP and VREF + trip_b after
+    a high one, searched over VREF +- search. UP follows each decision 0.4 ns after its clock edge, and the VREF
+    pin carries a 1 ns triangle of kick 0.475 ns after every edge, and one of 5 mV before it.
     """
     vref = 0.9
-    time = grid(440e-9)
+    time = grid(12.9e-9)
+    edges = [1.025e-9 + index * 2e-9 for index in range(6)]
+    brackets = {"a": [-search, search], "b": [-search, search]}
+    tables = []
+    for number in range(runs):
+        if number < 2:
+            trials = {"a": -search, "b": search} if number == 0 else {"a": search, "b": -search}
+        else:
+            trials = {name: sum(pair) / 2 for name, pair in brackets.items()}
+        levels = [30e-3, -30e-3, 30e-3, trials["a"], -30e-3, trials["b"]]
+        flips, high = [], False
+        for at, offset in zip(edges, levels):
+            decided = offset < (trip_b if high else trip_a)
+            if decided != high:
+                flips.append(at + 0.4e-9)
+                high = decided
+        if number >= 2:
+            for name, index in (("a", 3), ("b", 5)):
+                decided = levels[index] < (trip_a if name == "a" else trip_b)
+                brackets[name][0 if decided else 1] = trials[name]
+        up = [1.2 * sum(edge(t, at - 50e-12, 100e-12) * (1 if k % 2 == 0 else -1) for k, at in enumerate(flips))
+              for t in time]
 
-    def ramp(t):
-        if t < 20e-9:
-            return vref - 10e-3
-        if t < 220e-9:
-            return vref - 10e-3 + 20e-3 * (t - 20e-9) / 200e-9
-        if t < 240e-9:
-            return vref + 10e-3
-        return vref + 10e-3 + (fall_to - 10e-3) * (t - 240e-9) / 200e-9
+        def vout(t):
+            index = sum(1 for at in edges if t >= at - 0.925e-9)
+            return vref + levels[min(max(index - 1, 0), 5)]
 
-    flips, high = [], True
-    for index in range(220):
-        instant = 1.025e-9 + index * 2e-9
-        if high and ramp(instant) > vref + trip_up or not high and ramp(instant) < vref + trip_down:
-            flips.append(instant + 0.4e-9)
-            high = not high
-    up = [1.2 * (1 + level(t, flips[1:2], flips[0:1])) for t in time]
-    pin = [vref + 5e-3 * max(1 - abs(t - 10e-9) / 1e-9, 0.0) + sum(size * max(1 - abs(t - at) / 1e-9, 0.0)
-                                                                  for at, size in kicks) for t in time]
-    return time, [1.2] * len(time), [clock(t) for t in time], up, pin, [vref] * len(time), [ramp(t) for t in time]
+        pin = [vref + 5e-3 * max(1 - abs(t - 0.5e-9) / 0.3e-9, 0.0)
+               + sum(kick * max(1 - abs(t - at - 0.475e-9) / 0.5e-9, 0.0) for at in edges) for t in time]
+        tables.append((time, [[1.2] * len(time), [clock(t) for t in time], up, [vout(t) for t in time], pin,
+                              [vref] * len(time)]))
+    return tables
 
 
 def test_cmp_offset_known_answer():
-    # the deciding edges sit 0.1025 mV past the trip on the way up and as far short of it on the way down
-    assert figures(measure.comparator(*cmp_ramp_case(1.3e-3, 1.3e-3)))["offset_mv"] == pytest.approx(1.3, abs=0.005)
-    assert figures(measure.comparator(*cmp_ramp_case(-2.1e-3, -2.1e-3)))["offset_mv"] == pytest.approx(-2.1, abs=0.005)
+    # nine halvings close each bracket to 0.117 mV about its trip point
+    assert figures(measure.comparator(cmp_search_case(1.3e-3, 1.3e-3)))["offset_mv"] == pytest.approx(1.3, abs=0.06)
+    assert figures(measure.comparator(cmp_search_case(-2.1e-3, -2.1e-3)))["offset_mv"] == pytest.approx(-2.1, abs=0.06)
+    assert figures(measure.comparator(cmp_search_case(-14e-3, -14e-3)))["offset_mv"] == pytest.approx(-14, abs=0.06)
 
 
 def test_cmp_offset_is_the_mean_of_both_trips():
-    assert figures(measure.comparator(*cmp_ramp_case(3e-3, -1e-3)))["offset_mv"] == pytest.approx(1.0, abs=0.005)
-
-
-def test_cmp_offset_reads_the_deciding_edge():
-    # With the falling ramp at half the slope, an edge one cycle off no longer cancels between the two
-    # ramps: the trips are 3.1025 and 0.94875 mV, and the next edge would give 0.05 mV more.
-    result = figures(measure.comparator(*cmp_ramp_case(3e-3, 1e-3, fall_to=0.0)))
-    assert result["offset_mv"] == pytest.approx(2.025625, abs=0.005)
+    assert figures(measure.comparator(cmp_search_case(3e-3, -1e-3)))["offset_mv"] == pytest.approx(1.0, abs=0.06)
+    assert figures(measure.comparator(cmp_search_case(-1e-3, 3e-3)))["offset_mv"] == pytest.approx(1.0, abs=0.06)
 
 
 def test_cmp_kick_in_both_directions():
-    upward = cmp_ramp_case(kicks=((100e-9, 3e-3), (300e-9, -1e-3)))
-    downward = cmp_ramp_case(kicks=((100e-9, 1.5e-3), (300e-9, -2.5e-3)))
-    assert figures(measure.comparator(*upward))["kick_mv"] == pytest.approx(3.0, abs=0.01)
-    assert figures(measure.comparator(*downward))["kick_mv"] == pytest.approx(2.5, abs=0.01)
+    assert figures(measure.comparator(cmp_search_case(kick=3e-3)))["kick_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures(measure.comparator(cmp_search_case(kick=-2.5e-3)))["kick_mv"] == pytest.approx(2.5, abs=0.01)
 
 
-def test_cmp_without_a_flip_fails():
-    time, supply, clock_wave, up, pin, source, ramp = cmp_ramp_case()
-    with pytest.raises(measure.MeasureError, match="falling crossing"):
-        measure.comparator(time, supply, clock_wave, [1.2] * len(time), pin, source, ramp)
+def test_cmp_trip_outside_the_search_fails():
+    with pytest.raises(measure.MeasureError, match="outside the search range"):
+        measure.comparator(cmp_search_case(trip_a=35e-3, trip_b=35e-3))
+    with pytest.raises(measure.MeasureError, match="outside the search range"):
+        measure.comparator(cmp_search_case(trip_a=1e-3, trip_b=-31e-3))
+
+
+def test_cmp_unfinished_search_fails():
+    with pytest.raises(measure.MeasureError, match="bracketed only"):
+        measure.comparator(cmp_search_case(runs=8))
+    with pytest.raises(measure.MeasureError, match="too few"):
+        measure.comparator(cmp_search_case(runs=1))
+
+
+def test_cmp_without_a_decision_fails():
+    time, columns = cmp_search_case()[0]
+    runs = cmp_search_case()
+    runs[3] = (time, columns[:2] + [[0.0] * len(time)] + columns[3:])
+    with pytest.raises(measure.MeasureError, match="not monotonic|outside"):
+        measure.comparator(runs)
+
+
+def test_cmp_short_run_fails():
+    runs = cmp_search_case()
+    time, columns = runs[4]
+    cut = len([t for t in time if t < 10e-9])
+    runs[4] = (time[:cut], [column[:cut] for column in columns])
+    with pytest.raises(measure.MeasureError, match="clock edges"):
+        measure.comparator(runs)
 
 
 def cmp_step_case(up_rise=0.42e-9, up_fall=0.37e-9, gate_fall=0.50e-9, gate_rise=0.43e-9, ckr_delay=1.18e-9,
@@ -480,29 +508,91 @@ def test_cmp_step_needs_whole_cycles_to_40_ns():
         measure.comparator_step(*cmp_step_case(stop=40e-9))
 
 
+def cmp_flip_case(up_rise=0.52e-9, up_fall=0.47e-9, stop=13e-9):
+    """The flip run: UP rises after the edges at 3.025 + 4k ns and falls after those at 1.025 + 4k ns."""
+    time = grid(stop)
+    edges = [1.025e-9 + index * 2e-9 for index in range(7)]
+    up = [1.2 * (1 + level(t, [at + up_rise for at in edges[1::2]], [at + up_fall for at in edges[0::2]]))
+          for t in time]
+    return time, [1.2] * len(time), [clock(t) for t in time], up
+
+
+def test_cmp_flip_known_answer_in_both_orders():
+    assert figures(measure.comparator_flip(*cmp_flip_case(0.52e-9, 0.47e-9)))["delay_flip_ns"] == pytest.approx(0.52, abs=1e-3)
+    assert figures(measure.comparator_flip(*cmp_flip_case(0.40e-9, 0.61e-9)))["delay_flip_ns"] == pytest.approx(0.61, abs=1e-3)
+
+
+def test_cmp_flip_in_the_next_cycle_fails():
+    with pytest.raises(measure.MeasureError, match="within the cycle|before its clock edge"):
+        measure.comparator_flip(*cmp_flip_case(up_rise=2.2e-9, stop=16e-9))
+
+
+def test_cmp_flip_short_record_fails():
+    with pytest.raises(measure.MeasureError, match="crossing"):
+        measure.comparator_flip(*cmp_flip_case(stop=10.5e-9))
+
+
+def test_cmp_gaps_subtract_the_right_way():
+    gaps = figures(measure.timing_gaps([("delay_ns", 0.6), ("ckr_ns", 1.5), ("delay_flip_ns", 0.7)]))
+    assert gaps["gap_ns"] == pytest.approx(0.9)
+    assert gaps["gap_flip_ns"] == pytest.approx(0.8)
+
+
+def write_runs(path, columns, runs):
+    text = []
+    for time, signals in runs:
+        text.append(" ".join(["time", *columns]))
+        text += [" ".join(f"{value:.12e}" for value in row) for row in zip(time, *signals)]
+    path.write_text("\n".join(text) + "\n")
+
+
 def write_cmp(folder):
-    time, *ramp_run = cmp_ramp_case()
-    write(folder / "cmp.dat", measure.COLUMNS["cmp"], time, ramp_run)
+    write_runs(folder / "cmp.dat", measure.COLUMNS["cmp"], cmp_search_case())
     time, *step_run = cmp_step_case()
     write(folder / "cmp_step.dat", measure.COLUMNS["cmp_step"], time, step_run)
+    time, *flip_run = cmp_flip_case()
+    write(folder / "cmp_flip.dat", measure.COLUMNS["cmp_flip"], time, flip_run)
 
 
-def test_cmp_reads_both_tables_from_the_run_folder(tmp_path, monkeypatch, capsys):
+def test_cmp_reads_its_table_from_the_run_folder(tmp_path, monkeypatch, capsys):
     write_cmp(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["cmp"]) == 0
-    printed = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
-    assert printed == ["offset_mv", "kick_mv", "delay_ns", "pair_ns", "ckr_ns", "iq_ua"]
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["offset_mv"]) == pytest.approx(0.85, abs=0.06)
+    assert float(printed["kick_mv"]) == pytest.approx(1.5, abs=0.01)
 
 
-def test_cmp_without_the_step_table_fails(tmp_path, capsys):
+def test_cmp_timing_reads_both_tables(tmp_path, monkeypatch, capsys):
     write_cmp(tmp_path)
-    (tmp_path / "cmp_step.dat").unlink()
-    assert measure.main(["cmp", str(tmp_path / "cmp.dat"), str(tmp_path / "cmp_step.dat")]) == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["cmp_timing"]) == 0
+    out = capsys.readouterr().out
+    for line in ("delay_ns = 0.42", "ckr_ns = 1.18", "delay_flip_ns = 0.52", "gap_ns = 0.76", "gap_flip_ns = 0.66"):
+        assert line in out
+
+
+def test_cmp_timing_without_the_flip_table_fails(tmp_path, capsys):
+    write_cmp(tmp_path)
+    (tmp_path / "cmp_flip.dat").unlink()
+    assert measure.main(["cmp_timing", str(tmp_path / "cmp_step.dat"), str(tmp_path / "cmp_flip.dat")]) == 1
     assert "cannot read" in capsys.readouterr().err
-    assert measure.main(["cmp", str(tmp_path / "cmp.dat")]) == 2
+    assert measure.main(["cmp_timing", str(tmp_path / "cmp_step.dat")]) == 2
 
 
-def test_cmp_garbled_step_table_fails(tmp_path):
+def test_cmp_timing_garbled_step_table_fails(tmp_path):
     write_cmp(tmp_path)
-    assert measure.main(["cmp", str(tmp_path / "cmp.dat"), str(CASES / "measure_cmp_step_garbled.dat")]) == 1
+    assert measure.main(["cmp_timing", str(CASES / "measure_cmp_step_garbled.dat"), str(tmp_path / "cmp_flip.dat")]) == 1
+
+
+def test_cmp_garbled_search_table_fails(tmp_path):
+    assert measure.main(["cmp", str(CASES / "measure_cmp_search_garbled.dat")]) == 1
+
+
+def test_cmp_search_table_without_a_header_fails(tmp_path):
+    write_cmp(tmp_path)
+    lines = (tmp_path / "cmp.dat").read_text().splitlines()
+    (tmp_path / "cmp.dat").write_text("\n".join(lines[1:]) + "\n")
+    assert measure.main(["cmp", str(tmp_path / "cmp.dat")]) == 1
+
+
