@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Run the blocks' shortest benches at the crossings and write doc/crossings.rst."""
 
+import concurrent.futures
 import datetime
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -41,7 +43,8 @@ def runs():
 def simulate(bench, corner, extra):
     name = "_".join([bench, corner] + [word.replace("=", "_") for word in extra if word != "--at"])
     folder = OUT / name
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder.relative_to(ROOT)), *extra]
+    command = ["signoff", "sim", CONFIG, bench, "-j", "2", "--samples", "0", "--corner", corner, "--out", str(folder.relative_to(ROOT)),
+               *extra]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     table = folder / "spec" / "table.md"
     lines = result.stdout.strip().splitlines()
@@ -83,13 +86,17 @@ def main():
     ]
     lines += [f"- {name}: {text}" for name, text in CORNER_TEXT.items()]
     lines += ["", "Runs", "----", ""]
+    # A step run simulates both references at once, so two cores go to each simulation.
     failed = 0
-    for bench, corner, extra in runs():
-        record = simulate(bench, corner, extra)
-        failed += record["status"] != 0
-        title = f"{bench} at {corner}" + (f", {extra[1].replace('=', ' ')}" if extra else "")
-        lines += section(title, record)
-        print(f"crossings: {title}: exit {record['status']}", flush=True)
+    workers = max(1, (os.cpu_count() or 2) // 2)
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        futures = [(run, pool.submit(simulate, *run)) for run in runs()]
+        for (bench, corner, extra), future in futures:
+            record = future.result()
+            failed += record["status"] != 0
+            title = f"{bench} at {corner}" + (f", {extra[1].replace('=', ' ')}" if extra else "")
+            lines += section(title, record)
+            print(f"crossings: {title}: exit {record['status']}", flush=True)
     DOC.write_text("\n".join(lines))
     print(f"crossings: wrote {DOC.relative_to(ROOT)}, {failed} runs failed")
     return 1 if failed else 0
