@@ -43,8 +43,8 @@ def runs():
 def simulate(bench, corner, extra):
     name = "_".join([bench, corner] + [word.replace("=", "_") for word in extra if word != "--at"])
     folder = OUT / name
-    command = ["signoff", "sim", CONFIG, bench, "-j", "2", "--samples", "0", "--corner", corner, "--out", str(folder.relative_to(ROOT)),
-               *extra]
+    command = ["signoff", "sim", CONFIG, bench, "-j", "2", "--samples", "0", "--corner", corner,
+               "--out", str(folder.relative_to(ROOT)), *extra]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     table = folder / "spec" / "table.md"
     lines = result.stdout.strip().splitlines()
