@@ -15,7 +15,7 @@ all: rtl layout
 include rtl/build.mk
 
 # Drawn blocks, one klayout.db script each
-LAYOUTS := sawreg_array
+LAYOUTS := sawreg_array sawreg_cmp
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
