@@ -9,11 +9,15 @@ UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 def simulated(deck):
-    """Stop time of the deck's transient, in seconds."""
-    match = re.search(r"(?im)^\s*\.?tran\s+\S+\s+([\d.]+(?:e-?\d+)?)([fpnum]?)", deck)
-    if not match:
+    """Stop time of the deck's transient, in seconds, or None where the deck runs several (a search), whose sum the deck
+    alone does not tell."""
+    matches = re.findall(r"(?im)^\s*\.?tran\s+\S+\s+([\d.]+(?:e-?\d+)?)([fpnum]?)", deck)
+    if not matches:
         raise ValueError("no tran line")
-    return float(match[1]) * UNITS[match[2].lower()]
+    if len(matches) > 1:
+        return None
+    value, prefix = matches[0]
+    return float(value) * UNITS[prefix.lower()]
 
 
 def collect(folder):
@@ -24,7 +28,9 @@ def collect(folder):
             raise ValueError(f"{deck.parent} has no run.log")
         seconds = log.stat().st_mtime - deck.stat().st_mtime
         runs, total, span = rows.get(deck.parent.parent.name, (0, 0.0, 0.0))
-        rows[deck.parent.parent.name] = (runs + 1, total + seconds, span + simulated(deck.read_text(errors="replace")))
+        stop = simulated(deck.read_text(errors="replace"))
+        span = None if stop is None or span is None else span + stop
+        rows[deck.parent.parent.name] = (runs + 1, total + seconds, span)
     if not rows:
         raise ValueError(f"no runs under {folder}")
     return rows
@@ -42,7 +48,10 @@ def main(arguments):
     print("| bench | runs | simulated us | core-seconds | core-seconds per us |")
     print("|---|---|---|---|---|")
     for bench, (runs, total, span) in rows.items():
-        print(f"| {bench} | {runs} | {span * 1e6:.2f} | {total:.0f} | {total / (span * 1e6):.0f} |")
+        if span is None:
+            print(f"| {bench} | {runs} | several transients a run | {total:.0f} | |")
+        else:
+            print(f"| {bench} | {runs} | {span * 1e6:.2f} | {total:.0f} | {total / (span * 1e6):.0f} |")
     return 0
 
 

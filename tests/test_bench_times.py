@@ -34,6 +34,16 @@ def test_simulated_time_units():
     assert bench_times.simulated(".tran 50p 450n") == pytest.approx(450e-9)
 
 
+def test_a_search_deck_has_no_single_stop_time(tmp_path, capsys):
+    assert bench_times.simulated("tran 50p 12.9n\nif found\n  tran 50p 41n\nend") is None
+    run_folder(tmp_path, "cmp", "tt", "12.9n", 8.0)
+    deck = tmp_path / "cmp" / "tt" / "run.sp"
+    deck.write_text(deck.read_text() + "tran 50p 41n\n")
+    os.utime(deck, (1000.0, 1000.0))
+    assert bench_times.main([str(tmp_path)]) == 0
+    assert "| cmp | 1 | several transients a run | 8 | |" in capsys.readouterr().out
+
+
 def test_missing_log_fails(tmp_path):
     run_folder(tmp_path, "rise", "tt", "450n", 20.0)
     (tmp_path / "rise" / "tt" / "run.log").unlink()
