@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/sawreg.toml
-BENCHES := unit cmp regulation step rise startup
+BENCHES := unit cmp cmp_timing regulation step rise startup
 CORNERS := tt ss_hot ff_cold
 BENCH ?= step
 CORNER ?= tt
