@@ -131,6 +131,100 @@ Offset shares of the double-tail
    112 uA), mostly the preamplifier's charge (51 uA) and the latch's crowbar current while the
    release devices still conduct.
 
+Where the double-tail's current goes
+   Symptom: 159 uA at tt in the cmp_timing bench with the 8 fF UP load, against the 112 uA of
+   release 0.1.
+   Cause: a probe deck with one supply a group (design run, schematic, tt) gave 51 uA for
+   stage 1, 43 uA for the latch tail, 25 uA for UP, PEN and their keepers, 23 uA for the CKR
+   chain, 14 uA for the clock inverter and 6 uA for the decision inverters. Most of the stage 1
+   charge is the input pair's channel, which forms at every evaluation and is refilled through
+   the precharge devices, and the same charge pulls VREF (3.4 mV of kick). Most of the latch's
+   share is crowbar current through XMRV and XMRR before they release.
+   Fix: the attempts below.
+
+Starved latch tail
+   Symptom: a 2 um latch tail (XMT2) saved 11 uA at tt but CLK to UP grew to 0.81 ns at ss_hot
+   (cmp_timing, schematic).
+   Cause: the tail is not what limits the crowbar, while it does limit regeneration.
+   Fix: none. The tail went to 4 um only, as part of the next attempt.
+
+Smaller release devices and a later latch tail
+   Symptom: with 1 um release devices, 1.5 um latch NMOS, a 4 um by 0.5 um input pair (8 um by
+   0.5 um), a 0.45 um stage 1 tail, a 4 um latch tail and a 0.3 um clock inverter NMOS, the block
+   drew 121.1 uA at tt, but at ss_hot PEN took 0.827 ns and the flip gap was 0.583 ns
+   (cmp_timing, schematic).
+   Cause: the weak clock inverter turns the latch tail on later, which shortens the crowbar but
+   costs the decision time.
+   Fix: a 0.35 um clock inverter NMOS and 0.18 um delay stages XMD2 and XMD3, which move CKR
+   0.03 ns later (the netlist of release 0.2).
+
+Matching area for the latch and release devices
+   Symptom: the offset sigma of the attempt above rose to 8.3 mV at tt (cmp, 20 samples,
+   schematic).
+   Cause: the release devices and latch NMOS lost half their area.
+   Fix: none kept. Twice and four times the area at the same W/L (1.4 um by 0.36 um and 2 um by
+   0.52 um release devices, latch NMOS to match) drew 135 and 159 uA at tt and were 0.05 and
+   0.3 ns slower at ss_hot (probe deck, schematic), so the current was put first.
+
+Release 0.2 comparator
+   Symptom: the comparator and clock draw 123.5 uA at tt against the 112 uA budget, and the
+   offset sigma is 9.05 mV at tt, 8.16 mV at ss_hot and 9.52 mV at ff_cold against
+   4 mV (cmp, 20 samples, schematic). Both budgets are still missed after three attempts. CLK to
+   UP is 0.667 ns, PEN 0.803 ns and the flip gap 0.642 ns at ss_hot. The kick is 2.34 mV at
+   ss_hot and 2.69 mV at tt but 3.28 mV at ff_cold, against 3 mV (cmp_timing and cmp,
+   schematic).
+   Cause: with sizes alone, every uA of crowbar and channel charge that is removed costs matching
+   area or preamplifier gain. The preamplifier gives only about 5 times its input at the
+   release point, because the pair sits in moderate inversion.
+   Fix: open. Stopping stage 1 once the latch has decided and a latch tail switched by the
+   stage 1 nodes both need new devices.
+
+Static preamplifier with too little gain
+   Symptom: with an NMOS pair of 8 um by 1 um, 35 kOhm rhigh loads and an 18 uA tail ahead of a
+   double tail with a 2 um by 0.26 um input pair, the offset sigma was 5.74 mV at tt (cmp,
+   20 samples, schematic). The flip run of cmp_timing gave no value, because at 0.5 mV either
+   side of the trip point UP followed the previous input.
+   Cause: the pair sat in moderate inversion at 9 uA a side, so the static gain was only 4.2. With
+   the small dynamic pair, a 2 mV input reached the latch as little more than it did without the
+   preamplifier.
+   Fix: a 16 um by 0.5 um pair and 47 kOhm loads (0.42 V of drop at tt), which gave 3.88 mV at tt.
+   The kick on VREF fell from 2.69 to 0.21 mV, since the dynamic stage now kicks the
+   preamplifier's outputs instead of VREF.
+
+Static gain limited by headroom at ss_hot
+   Symptom: with a 16 um by 1 um pair the sigma was 3.74 mV at tt but 4.86 mV at ss_hot (cmp,
+   20 samples, schematic).
+   Cause: the gain is 6.0 at tt and 4.6 at ss_hot (DC operating point, schematic). At 1.08 V the
+   pair's drain sits only 0.16 V above its source at VREF 0.9 V, so a larger load drop takes gain
+   away (3.5 at ss_hot with 0.07 V more drop). With the others' mismatch removed (mm_ok=0 in a
+   scratch copy, ss_hot) the static stage gave 1.7 mV, the latch and release devices 2.7 mV, the
+   dynamic pair 2.1 mV and the rest 0.15 mV.
+   Fix: none found within the current budget, see the next note.
+
+Larger pairs behind and in the preamplifier
+   Symptom: a 4 um by 0.26 um dynamic pair cut the ss_hot sigma only from 4.84 to 4.64 mV (scratch
+   copy, 20 samples) but gave a flip gap of 0.598 ns at ss_hot and 113.6 uA at tt. A 32 um by
+   0.5 um static pair, for deeper weak inversion, raised the gain only to 6.4 (tt) and 4.8
+   (ss_hot) and left a flip gap of 0.564 ns at ss_hot (cmp_timing, schematic).
+   Cause: the bigger dynamic pair loads the preamplifier's outputs, which then settle later within
+   the low phase. The wider static pair has a lower gate-source voltage, which raises its source
+   and takes the headroom that the gain needs.
+   Fix: neither was kept. The static stage's bias went to 1 uA with a mirror ratio of 16, which
+   saved 2.3 uA.
+
+Preamplifier comparator, offset still missed
+   Symptom: the committed netlist (16 um by 1 um static pair, 47 kOhm loads, 1 uA bias mirrored
+   16 times, 2 um by 0.26 um dynamic pair) gives an offset sigma of 4.02 mV at tt, 4.97 mV at
+   ss_hot and 3.17 mV at ff_cold against 4 mV (cmp, 20 samples, schematic). The budget is still
+   missed at tt and ss_hot after three attempts. Everything else is met: CLK to UP is 0.649 ns,
+   PEN 0.784 ns and the flip gap 0.657 ns at ss_hot, the block draws 109.7 uA at tt (cmp_timing,
+   schematic), and the kick is at most 0.45 mV (ff_cold).
+   Cause: the static gain is capped at about 4.6 at ss_hot by the pair's headroom at 1.08 V, and
+   the latch and the dynamic pair behind it still give about 13 and 10 mV at the dynamic
+   stage's input.
+   Fix: open. More gain at ss_hot needs a second static stage or a load that does not take its
+   drop from the pair's headroom, and either costs settling time within the low phase.
+
 Power unit
 ----------
 
@@ -261,3 +355,77 @@ Gate probe renamed on the extracted array
    Fix: the bench copies the gate into a vector of its own (``gate0``) and writes that. The unit
    row is then met on the extracted array (52.42 uA at ss_hot, ``signoff sim signoff/sawreg.toml
    unit --corner ss_hot``, and 287.0 uA at ff_cold and 0.80 V).
+
+Metal1 area at the narrowest devices
+   Symptom: M1.d (0.09 um2) at the diffusion contacts of 22 comparator devices.
+   Cause: on a device under about 0.5 um wide the 0.16 um contact column and its Via1 landing
+   together hold less than 0.09 um2 of Metal1.
+   Fix: every landing runs 0.16 um past the Activ toward the channel.
+
+Short gate drops of the input pair
+   Symptom: M2.d (0.144 um2) at both gates of the comparator's input pair.
+   Cause: the pair's gates go to the track next to the row, and that drop was 0.57 um long.
+   Fix: the first track lies 1.1 um from the row.
+
+Drops that stopped short of their via
+   Symptom: V2.c1 at 144 drops of the first comparator layout.
+   Cause: each drop ended on the row's side of its Via2, so the via had no Metal2 endcap.
+   Fix: the drops run 0.145 um past the via.
+
+Open bottom plates of the hold capacitor
+   Symptom: LVS found two cap_cmim devices where the schematic has one (after merging), with
+   each bottom plate on a net of its own.
+   Cause: the VSS strip ended with the transistor rows, short of the via stacks under the centres
+   of the two capacitors.
+   Fix: the strip runs under both capacitors.
+
+Wire estimates in the comparator's schematic
+   Symptom: LVS of the comparator stopped with ``the schematic holds ideal elements, which
+   can't be drawn: XCW2, XCW3, XCW4, XCW6, XCW7 and 1 more``.
+   Cause: the cparasitic estimates of the VREF, VOUT, UP, PEN, RST_N and CKR wires are part of
+   the schematic, and the drawn block now carries those wires.
+   Fix: the estimates leave the schematic. The extracted block gives 49.3 fF on VREF (with the
+   strap to the hold capacitor), 20.6 fF on VOUT, 12.3 fF on UP, 9.4 fF on PEN, 3.6 fF on RST_N
+   and 3.5 fF on CKR.
+
+Comparator row not measured
+   Symptom: the delay row of the comparator's configuration stood as not measured, with
+   ``sawreg_cout, sawreg_unit has no layout yet``.
+   Cause: the proportional pair's units and the output capacitor of the bench were listed as
+   cells, and a cell without layout holds back every row whose bench uses it.
+   Fix: only the comparator is listed. The sign-off keeps the bench's own includes of the unit
+   and the capacitor, and a ``spice.include`` of them only redefined the subcircuits.
+
+Wrong decision after the first extraction
+   Symptom: on the first extracted comparator the trip-point search of the ``cmp_timing`` bench
+   never bracketed at ss_hot. With VOUT 30 mV below VREF the latch raised ``win_vout``, and
+   ``clock_n`` took 0.6 ns to fall where the schematic takes 0.2 ns.
+   Cause: one channel below the NMOS row and one above the PMOS row, joined by Metal4 risers of up
+   to 38 um, put 25.5 fF on ``win_vref``, 19.6 fF on ``win_vout`` and 18.3 fF on ``clock_n``,
+   which the 0.35 um pull-down of the clock inverter drives.
+   Fix: one channel between the rows, with Metal2 drops from the NMOS row and Metal4 drops from
+   the PMOS row, so that no risers are needed. Nets that lie apart share a track, and the tracks
+   of the two latch halves nest about VSS. The clock inverter and the CKR chain stand beyond
+   the right wings with each NMOS under its PMOS. The latch nodes then carry 19.6 and 19.2 fF,
+   ``clock_n`` 12.8 fF and each node of the chain about 5 fF (extracted), and the search
+   brackets.
+
+Folded resistor with both ends on one side
+   Symptom: V1.c1 at one end of the bias resistor XRB1.
+   Cause: the three bends bring both ends of the rhigh to the same side, so one end steps 1.2 um
+   outward on Metal1 to a riser of its own, and that step ended 0.01 um past its Via1.
+   Fix: the step runs 0.145 um past the via, which gives the endcap.
+
+Extracted comparator too slow
+   Symptom: the ``cmp_timing`` bench gives no delay on the extracted comparator with the static
+   preamplifier, at ss_hot or at tt, because the trip-point search does not bracket. On the
+   schematic it gives 0.64 ns at ss_hot and 0.36 ns at tt (``signoff sim`` of the bench with
+   ``--schematic``). The double-tail comparator without a preamplifier, drawn before, gave 0.73
+   ns at tt extracted against 0.39 ns on its schematic.
+   Cause: the schematic meets the 0.70 ns row by 0.06 ns with no load on its inner nodes, and the
+   drawn block adds 5 to 25 fF a node (extracted): ``amp_vout`` 20.2 and ``amp_vref`` 21.8 fF
+   behind 35 kOhm loads, ``amp_tail`` 26.3, ``win_vout`` 19.1, ``up_n`` 16.5 and ``clock_n``
+   12.6 fF. At ss_hot the preamplifier's outputs still show the old polarity 0.85 ns after VOUT
+   steps, when the next decision is taken. With half of the extracted wire capacitance of the double-tail cut the delay was still 0.88 ns at ss_hot,
+   so a tighter layout alone will not close the row.
+   Fix: none yet. The comparator is to be sized with these wire loads in its schematic.
