@@ -39,11 +39,9 @@ XMLNR win_vref win_vout VSS VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 as=0.51p ad=0.5
 XMRV win_vout fn_vout VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes the preamplifier's difference; 2 um carried 12 uA more of crowbar
 XMRR win_vref fn_vref VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches the other side
 
-* reference hold and sense wires
+* reference hold
 XCH1 VREF VSS cap_cmim w=57.7u l=57.7u $ 5 pF, under the kit's 8 pF a device
 XCH2 VREF VSS cap_cmim w=57.7u l=57.7u $ second half of 10 pF
-XCW2 VREF VSS cparasitic c=5f
-XCW3 VOUT VSS cparasitic c=10f
 
 * decision inverters
 * Each latch output drives one inverter and the same NMOS gates, so that both carry the same load.
@@ -61,7 +59,6 @@ XMKUN UP up_n VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.
 XMKUP UP up_n VIN VIN sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeper
 XMKDN up_n UP VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeper
 XMKDP up_n UP VIN VIN sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeper
-XCW4 UP VSS cparasitic c=3f
 
 * PEN gate
 * PEN is UP and RST_N, driven straight from the decision so that the pair switches one stage
@@ -76,8 +73,6 @@ XMPEN2 PEN reset VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3
 XMKPN PEN up_n VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeper copies UP through precharge
 XMKPP1 keep_series reset VIN VIN sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ no keeper fight in reset
 XMKPP2 PEN up_n keep_series VIN sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeper
-XCW6 PEN VSS cparasitic c=3f
-XCW7 RST_N VSS cparasitic c=3f
 
 * CKR delay
 * CKR follows the falling clock edge through five inversions. It lands 1.16 to 1.37 ns after CLK
@@ -91,6 +86,5 @@ XMD3N delay3 delay2 VSS VSS sg13_lv_nmos w=0.3u l=0.18u ng=1 as=0.102p ad=0.102p
 XMD3P delay3 delay2 VIN VIN sg13_lv_pmos w=0.6u l=0.18u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ delay stage
 XMD4N CKR delay3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives 21 fF of wire and clock root pin
 XMD4P CKR delay3 VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS for equal edges
-XCW5 CKR VSS cparasitic c=3f
 
 .ends sawreg_cmp
