@@ -16,8 +16,9 @@ sawreg comparator timing bench
 VSUPPLY VIN 0 {vdd}
 VUNITS vin_units 0 {vdd}
 
-* clock, rising 50 % points at 1.025 ns + k * 2 ns
-VCLK clk_source 0 PULSE(0 {vdd} 1n 50p 50p 0.95n 2n)
+* clock, rising 50 % points at 1.025 ns + k * 2 ns, duty 45 to 55 %
+.param duty=0.5
+VCLK clk_source 0 PULSE(0 {vdd} 1n 50p 50p {duty * 2n - 50p} 2n)
 RCLK clk_source CLK 50
 
 * reference and reset
