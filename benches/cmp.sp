@@ -36,10 +36,10 @@ XCOUT VOUT 0 sawreg_cout
 
 XDUT CLK VREF VOUT RST_N UP CKR PEN VIN 0 sawreg_cmp
 
-* loads of sawreg_top: wires, the register's UP pin (sg13g2_buf_1 A) and clock root
+* loads of sawreg_top: wires, the register's UP pin (the select buffer, sg13g2_buf_8 A), its clock root
 * (sg13g2_buf_8 A), and the proportional pair
 XWUP UP 0 cparasitic c=10f
-XCUP UP 0 cparasitic c=2.12f
+XCUP UP 0 cparasitic c=8f
 XWCKR CKR 0 cparasitic c=10f
 XCCKR CKR 0 cparasitic c=8f
 XWPEN PEN 0 cparasitic c=20f
