@@ -2,28 +2,39 @@
 
 Sawreg is a clocked digital low-dropout regulator for the core domain of a microcontroller on
 IHP SG13G2. It turns a 1.08 to 1.32 V input into 0.80 to 0.95 V, set by the VREF pin, for loads
-of 0.1 to 1.5 mA from -40 to 85 C. At every rising edge of a 500 MHz clock a StrongARM comparator
-decides whether VOUT is below VREF. Two paths act on that decision. Two power units switch
-straight from the comparator within the same cycle (the proportional pair), and a 32-bit
-thermometer shift register in SystemVerilog moves one unit when three decisions in a row agree
-(the integral path). All 34 power units are one cell: an inverter driver, an sg13_lv PMOS switch
-and an rppd resistor in series. A 200 pF cap_cmim capacitor holds the output between clocks.
+of 0.1 to 1.5 mA from -40 to 85 C. At every rising edge of a 500 MHz clock a comparator decides
+whether VOUT is below VREF. Two paths act on that decision. Two power units switch straight from
+the comparator within the same cycle (the proportional pair), and a 32-bit thermometer shift
+register in SystemVerilog moves one unit when three decisions in a row agree (the integral path).
+All 34 power units are one cell: an inverter driver, an sg13_lv PMOS switch and an rppd resistor
+in series. A 200 pF cap_cmim capacitor holds the output between clocks.
 
-This is release 0.1. Every analog block is first-cut transistors in hand-written SPICE, and the
-register runs in ngspice through d_cosim on a Verilator build. Nothing is drawn yet.
+The comparator is a resistor-loaded static preamplifier with a gain of about 5 ahead of a
+double-tail latch (a clocked preamplifier with its own tail, then the latch). The static stage
+divides the offset of everything behind it and keeps the latch's kickback off VREF and VOUT, so
+the comparator runs untrimmed.
+
+This is release 0.2. The comparator and the power array are drawn, each by a short klayout.db
+script under `layout/`, and every whole-circuit run simulates both as extracted by the kit's
+flow (capacitance only). The output capacitor stays schematic, and the register runs in ngspice
+through d_cosim on a Verilator build.
 
 ```
-                 +----------------- sawreg_cmp -----------------+
- VREF ---------->| 10 pF hold -> StrongARM -> latch            |-- PEN ----------------+
- VOUT (sense) -->| clock buffer, CKR delay, PEN = UP and RST_N  |-- UP, CKR --> sawreg_shift
- CLK ----------->|                                              |              (SystemVerilog,
- RST_N --------->+----------------------------------------------+-- RST_N -->   d_cosim)
-                                                                                 | EN[31:0]
-                                                                                 v    v PEN
- VIN --------------------------------------------> sawreg_array: 32 + 2 x sawreg_unit --+-- VOUT
-                                                                                        |
- VSS ------------------------------------------------------------ sawreg_cout 200 pF ---+
+                 +---------------- sawreg_cmp (drawn) ---------------+
+ VREF ---------->| 10 pF hold -> static preamplifier -> double tail |-- PEN ---------------+
+ VOUT (sense) -->| -> latch, clock buffer, CKR delay, PEN gate       |-- UP, CKR --> sawreg_shift
+ CLK ----------->|                                                   |             (SystemVerilog,
+ RST_N --------->+---------------------------------------------------+-- RST_N -->  d_cosim)
+                                                                                    | EN[31:0]
+                                                                                    v    v PEN
+ VIN ------------------------------------> sawreg_array (drawn): 32 + 2 x sawreg_unit ---+-- VOUT
+                                                                                         |
+ VSS ---------------------------------------------------- sawreg_cout 200 pF (schematic) +
 ```
+
+| layout | |
+|---|---|
+| ![comparator](doc/sawreg_cmp.png) | ![power array](doc/sawreg_array.png) |
 
 ## Ports
 
@@ -33,7 +44,7 @@ register runs in ngspice through d_cosim on a Verilator build. Nothing is drawn 
 | VSS | supply | 0 V | |
 | VOUT | output | 0.80 to 0.95 V, 0.1 to 1.5 mA | sensed by the comparator on its own line |
 | VREF | input | 0.80 to 0.95 V | gate load and the 10 pF hold only, no DC current |
-| CLK | input | 500 MHz, 0 to VIN, duty 45 to 55 % | the comparator evaluates while CLK is high, and CKR is timed from its falling edge |
+| CLK | input | 500 MHz, 0 to VIN, duty 45 to 55 % | about 8 fF; the comparator evaluates while CLK is high, and CKR is timed from its falling edge |
 | RST_N | input | 0 to VIN | low clears the register and holds the pair off, so every unit is off |
 
 ## Results
