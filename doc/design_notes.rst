@@ -428,4 +428,62 @@ Extracted comparator too slow
    12.6 fF. At ss_hot the preamplifier's outputs still show the old polarity 0.85 ns after VOUT
    steps, when the next decision is taken. With half of the extracted wire capacitance of the double-tail cut the delay was still 0.88 ns at ss_hot,
    so a tighter layout alone will not close the row.
-   Fix: none yet. The comparator is to be sized with these wire loads in its schematic.
+   Fix: the block was redrawn compact (next note), which took the inner nodes to 3 to 14 fF and
+   made the search bracket, but the row is still missed. The step run of ``cmp_timing`` gives
+   1.04 ns at ss_hot and 0.53 ns at tt (extracted, against 0.64 and 0.36 ns on the schematic),
+   and the flip run gives no figure (see "Flip run that does not flip"). The comparator is to
+   be sized with these wire loads in its schematic.
+
+Comparator drawn as one long row
+   Symptom: the extracted comparator carried 5 to 26 fF of wire on its inner nodes (previous
+   note).
+   Cause: about 50 devices stood in one row, 95 um long, with one 18-track channel, so most
+   nets ran across much of the block. The VSS and VIN tracks and their drops crossed every
+   other track, and the preamplifier's fingers of 2 um made its row 50 um long.
+   Fix: the rows are grouped. The dynamic stage's pair (ABBA) stands on the pairs' axis with
+   the latch and reset devices mirrored beside it, the logic stands left of this core and the
+   clock inverter and CKR chain stand right of it, so each track is only as long as its
+   terminals span. Every source on a supply runs on Metal1 to the tap strip beside its row, so
+   VSS and VIN need no track in the channel. The dynamic stage's gates are contacted on the far
+   side of their row and drop on Metal4 to the preamplifier's channel, so ``amp_vout`` and
+   ``amp_vref`` stay out of the main channel. The preamplifier is drawn in 4 um fingers,
+   devices stand 0.2 um apart, and the first track lies 0.8 um from the row. The wire
+   capacitance then fell as follows (``signoff extract``, in fF).
+
+   ==============================  ===========  ===========
+   Net                             Before       Compact
+   ==============================  ===========  ===========
+   ``amp_vout``, ``amp_vref``      20.2, 21.8   5.7, 6.1
+   ``amp_tail``                    26.3         8.3
+   ``tail``, ``tail2``             7.0, 5.1     2.9, 5.0
+   ``fn_vout``, ``fn_vref``        7.9, 8.3     4.9, 5.2
+   ``win_vout``, ``win_vref``      19.1, 18.8   12.2, 12.9
+   ``lose_vout``, ``lose_vref``    6.3, 9.3     4.0, 6.0
+   ``up_n``, ``clock_n``           16.5, 12.6   9.0, 5.1
+   UP, PEN                         12.3, 9.4    6.0, 5.3
+   ==============================  ===========  ===========
+
+Trip point moved by the channel's neighbours
+   Symptom: on the first compact layout the trip-point search of ``cmp_timing`` ended at -15.6
+   and +5.4 mV at tt (extracted, the search bounds printed from a copy of the deck), 5.1 mV off
+   centre, against -5.8 and +5.7 mV on the schematic, and the 2 mV step run never flipped UP.
+   Cause: ``fn_vref`` had CLK on the next track and ``amp_vref`` had the tail, so the rising
+   clock edge coupled into one side only (0.62 fF from CLK to ``fn_vref``, 0.29 fF to
+   ``fn_vout``).
+   Fix: ``fn_vout`` and ``fn_vref`` lie side by side between the two latch nodes, with the tail
+   and CLK further out, and the preamplifier's outputs leave the main channel. The
+   search then ends at -10.3 and +10.4 mV, and the step run flips every cycle.
+
+Flip run that does not flip
+   Symptom: on the compact layout the 0.5 mV flip run of ``cmp_timing`` leaves UP low at tt and
+   at ss_hot (extracted), so the bench gives no figure, while the 2 mV step run flips every
+   cycle.
+   Cause: the preamplifier's outputs settle too slowly behind their load resistors, so each
+   decision remembers the last input. With the wire capacitors of ``amp_vout``, ``amp_vref``
+   and ``amp_tail`` taken out of the extracted netlist the flip run gives 0.55 ns at tt. The
+   delay itself is set by the latch nodes. With their wire capacitors taken out the step run
+   gives 0.35 ns at tt instead of 0.53 ns, but the flip run still does not flip. Each latch node
+   has nine drops and 2.7 fF of coupling to the other one.
+   Fix: none yet in the layout. A second NMOS row for the dynamic stage cut the latch nodes to
+   11 and 12 fF, but it added 1 fF to each preamplifier output and was 0.09 ns slower at
+   ss_hot. The preamplifier's loads and the latch are to be sized for these wire loads.
