@@ -31,6 +31,7 @@ SUPPLY_FROM = 8e-9
 SUPPLY_CYCLES = 16
 FLIP_FALLS = 8e-9
 FLIP_RISES = 10e-9
+FLIP_WINDOW = 1.9e-9  # the deck records 1.975 ns past the last flip's edge
 
 # Tables that each bench writes, in the order that main reads them
 TABLES = {"regulation": ["regulation"], "step": ["step"], "rise": ["rise"], "startup": ["startup"], "unit": ["unit"],
@@ -55,6 +56,10 @@ COLUMNS = {
 
 class MeasureError(Exception):
     pass
+
+
+class NoDecision(MeasureError):
+    """A well-formed record in which the comparator never makes the decision asked of it."""
 
 
 def read_lines(path):
@@ -388,19 +393,27 @@ def comparator_flip(time, supply, clock, up):
     """delay_flip_ns, CLK to UP for a flip at 0.5 mV overdrive, the slower direction."""
     half = mean(time, supply, time[0], time[-1]) / 2
     edge_rise, edge_fall = crossing(time, clock, half, FLIP_RISES), crossing(time, clock, half, FLIP_FALLS)
-    delays = [crossing(time, up, half, FLIP_RISES) - edge_rise,
-              crossing(time, up, half, FLIP_FALLS, rising=False) - edge_fall]
+    if time[-1] < edge_rise + FLIP_WINDOW:
+        raise MeasureError("the flip record ends too soon after the last flip's clock edge")
+    try:
+        delays = [crossing(time, up, half, FLIP_RISES) - edge_rise,
+                  crossing(time, up, half, FLIP_FALLS, rising=False) - edge_fall]
+    except MeasureError as error:
+        raise NoDecision(f"UP never flips at 0.5 mV ({error})") from error
     if min(delays) <= 0:
         raise MeasureError("UP moves before its clock edge")
     if max(delays) >= PERIOD:
-        raise MeasureError("UP does not flip within the cycle")
+        raise NoDecision("UP does not flip within the cycle at 0.5 mV")
     return [("delay_flip_ns", 1e9 * max(delays))]
 
 
 def timing_gaps(figures):
     """Time from UP to CKR at 2 mV and at a flip's 0.5 mV."""
     values = dict(figures)
-    return [("gap_ns", values["ckr_ns"] - values["delay_ns"]), ("gap_flip_ns", values["ckr_ns"] - values["delay_flip_ns"])]
+    gaps = [("gap_ns", values["ckr_ns"] - values["delay_ns"])]
+    if "delay_flip_ns" in values:
+        gaps.append(("gap_flip_ns", values["ckr_ns"] - values["delay_flip_ns"]))
+    return gaps
 
 
 MEASURES = {"regulation": regulation, "step": step, "rise": rise, "startup": startup, "unit": unit, "cmp": comparator,
@@ -430,7 +443,11 @@ def main(arguments):
                 figures += MEASURES[table](read_runs(path, COLUMNS[table]))
             else:
                 time, columns = read_table(path, COLUMNS[table])
-                figures += MEASURES[table](time, *columns)
+                try:
+                    figures += MEASURES[table](time, *columns)
+                except NoDecision as error:
+                    # The other tables' figures stand, and the rows on this one's get no value.
+                    print(f"measure.py {bench}: {error}, so its figures are not printed", file=sys.stderr)
         if bench in DERIVED:
             figures += DERIVED[bench](figures)
     except MeasureError as error:

@@ -527,9 +527,25 @@ def test_cmp_flip_in_the_next_cycle_fails():
         measure.comparator_flip(*cmp_flip_case(up_rise=2.2e-9, stop=16e-9))
 
 
+def test_cmp_flip_that_never_comes_leaves_its_rows_without_a_value(tmp_path, capsys):
+    time, supply, clock_wave, _ = cmp_flip_case()
+    with pytest.raises(measure.NoDecision):
+        measure.comparator_flip(time, supply, clock_wave, [1.2] * len(time))
+    write_cmp(tmp_path)
+    write(tmp_path / "cmp_flip.dat", measure.COLUMNS["cmp_flip"], time, [supply, clock_wave, [1.2] * len(time)])
+    assert measure.main(["cmp_timing", str(tmp_path / "cmp_step.dat"), str(tmp_path / "cmp_flip.dat")]) == 0
+    captured = capsys.readouterr()
+    assert "delay_ns = 0.42" in captured.out and "gap_ns = 0.76" in captured.out
+    assert "delay_flip_ns" not in captured.out and "gap_flip_ns" not in captured.out
+    assert "never flips" in captured.err
+
+
 def test_cmp_flip_short_record_fails():
     with pytest.raises(measure.MeasureError, match="crossing"):
         measure.comparator_flip(*cmp_flip_case(stop=10.5e-9))
+    with pytest.raises(measure.MeasureError, match="ends too soon") as raised:
+        measure.comparator_flip(*cmp_flip_case(stop=12.5e-9))
+    assert not isinstance(raised.value, measure.NoDecision)
 
 
 def test_cmp_gaps_subtract_the_right_way():
