@@ -4,6 +4,7 @@
 import concurrent.futures
 import datetime
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -43,6 +44,7 @@ def runs():
 def simulate(bench, corner, extra):
     name = "_".join([bench, corner] + [word.replace("=", "_") for word in extra if word != "--at"])
     folder = OUT / name
+    shutil.rmtree(folder, ignore_errors=True)
     command = ["signoff", "sim", CONFIG, bench, "-j", "2", "--samples", "0", "--corner", corner,
                "--out", str(folder.relative_to(ROOT)), *extra]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

@@ -261,6 +261,18 @@ Gates behind UP after synthesis
    Fix: the select mux is its own module with ``keep_hierarchy``, so every D pin sees UP through
    one mux2 select. The flow must keep that module (``read_slang`` flattens unless told).
 
+Register acting on the previous decision
+   Symptom: once the d_cosim bridge on UP carried the path to the D pins and setup, the step
+   bench with the release 0.1 comparator at ss_hot and VREF 0.95 V settled in 116.3 ns at 45 %
+   clock duty against 87.7 ns at 50 % (``signoff sim benches/crossings.toml step --corner ss_hot
+   --at vref=0.95 --at duty=0.45``, schematic).
+   Cause: CKR came 1.25 ns after CLK at 45 % duty, so the flip-flops sampled UP as it was
+   1.25 + 0.19 - 0.75 = 0.69 ns after CLK, before a flip at small overdrive had resolved, and
+   the register sometimes stepped on the previous decision.
+   Fix: CKR sits later in the comparator of release 0.2 (1.37 ns at ss_hot), and the comparator's
+   timing bench holds the gap from a 0.5 mV flip to CKR against the path and setup at 45 % duty
+   (row cmp_gap_flip).
+
 Missing simulation library
    Symptom: ngspice prints ``failed to load simulation binary`` and runs on with every register
    output low, exiting with 0.
