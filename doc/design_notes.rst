@@ -225,6 +225,75 @@ Preamplifier comparator, offset still missed
    Fix: open. More gain at ss_hot needs a second static stage or a load that does not take its
    drop from the pair's headroom, and either costs settling time within the low phase.
 
+Preamplifier too slow for its drawn wires
+   Symptom: on the drawn comparator of release 0.2 the 0.5 mV flip run of ``cmp_timing`` never
+   flips at tt or ss_hot, and CLK to UP is 1.043 ns at ss_hot (extracted).
+   Cause: each preamplifier output carries 5.7 to 6.1 fF of wire behind 47 kOhm, and the 2 um
+   dynamic pair adds its gates, so the outputs still move when the next decision is taken.
+   Fix, first attempt: a 1 um dynamic pair and 34 kOhm loads (rhigh 22 um long). In a copy of
+   the extracted netlist this flipped at tt but not at ss_hot. A mirror of 22 and 23 kOhm loads
+   flipped at ss_hot in a copy but drew 165 uA at tt, so the current was not spent that way.
+
+Latch nodes loaded by the logic
+   Symptom: with the wires of ``win_vout`` and ``win_vref`` taken out of the extracted netlist,
+   CLK to UP fell from 0.53 to 0.35 ns at tt.
+   Cause: each latch node had nine drops, out to the UP drivers and the PEN gate at the far end
+   of the logic.
+   Fix: the decision inverters stand next to the latch and are the only gates on its nodes. A
+   second inverter a side (XMHV, XMHR) drives the NMOS of UP, ``up_n`` and PEN. This alone took
+   the nodes only to 10.1 and 10.3 fF, most of it in the core, and CLK to UP to 0.768 ns at
+   ss_hot (``signoff sim signoff/sawreg.toml cmp_timing --corner ss_hot``, extracted). The latch
+   PMOS (4 um), its tail (5 um) and the clock inverter's pull-down (0.8 um) then grew for that
+   wire, the decision inverters' NMOS went to 1 um and their PMOS, which only restore the node,
+   to 0.5 um.
+
+Decision remembered through the preamplifier's outputs
+   Symptom: with the faster latch the flip run still failed at ss_hot unless the preamplifier
+   drew more current (copies of the extracted netlist).
+   Cause: the last input and the kick of the last decision both decay with the preamplifier's
+   time constant, which the drawn wires set.
+   Fix: two 0.5 um PMOS equalizers, XMEQV and XMEQR, gated by ``lose_vout`` and ``lose_vref``,
+   join ``amp_vout`` and ``amp_vref`` from the decision until precharge, so every decision
+   starts from the same state. Their layout took three tries (see "Equalizer drops beside each
+   other" and "Equalizer gates that kick one side" under Layout). The flip run then flips at
+   every corner.
+
+Current, delay and offset of the drawn comparator
+   Symptom: with a mirror of 16 the block drew 159.3 uA at tt in ``cmp_timing`` and the whole
+   regulator 150.4 and 155.1 uA at VREF 0.8 and 0.95 V, over the locked 150 uA (``signoff sim
+   signoff/sawreg.toml regulation --corner tt --samples 0``, extracted), while CLK to UP was
+   0.698 ns at ss_hot.
+   Cause: a copy of the extracted netlist with one supply a group gave 35.7 uA for the latch
+   tail, 28.3 uA for the CKR chain, 22.5 uA for the preamplifier, 15.4 uA each for UP and PEN,
+   12.4 uA for the precharge, 11.8 uA for the decision inverters, 10.1 uA for the clock inverter
+   and 6.8 uA for the second inverters. The CKR, UP and PEN shares are mostly the bench's loads,
+   switched every cycle.
+   Fix: the mirror input XMB1 went to 2 um, a mirror of 8. The regulator then draws 138.8 and
+   145.3 uA. The table gives the block (``signoff sim signoff/sawreg.toml cmp cmp_timing
+   --samples 0``, extracted). After three attempts the 112 uA budget, the 0.70 ns delay at
+   ss_hot and the 3 mV offset are still missed. The lower gain divides less of the latch's
+   own offset from the drawn layout (2.6 mV at tt with a mirror of 16, copy of the netlist).
+   The offset sigma is 9.03 mV at tt and 9.88 mV at ss_hot against 4 mV (``signoff sim
+   signoff/sawreg.toml cmp --samples 20``, extracted), and 7.1 mV at tt on the schematic. The
+   dynamic pair of 1 um and the lower gain both add to it.
+
+   This resized comparator is not the one of release 0.2. In the whole regulator it left 9.0 mV
+   of mean error at ss_hot and VREF 0.95 V, and its five mismatch samples there reached 16.7 mV
+   against the locked 20 mV, while the regulator drew 145.3 uA at tt and VREF 0.95 V against the
+   locked 150 uA (``signoff sim signoff/sawreg.toml regulation --corner ss_hot --at vref=0.95``
+   and the same at tt, extracted). The drawn comparator before these three attempts gave
+   -9.7 to 9.5 mV and 135.5 uA in the same runs, so release 0.2 keeps it, with its slow
+   preamplifier and the memory that makes its 0.5 mV flip run fail (row cmp_gap_flip in
+   ``signoff/pending``).
+
+   =========  ========  ========  ========  ========  =======  =======
+   Corner     Delay     Pair      Flip gap  Current   Offset   Kick
+   =========  ========  ========  ========  ========  =======  =======
+   tt         0.413 ns  0.470 ns  0.912 ns  147.5 uA  6.39 mV  0.25 mV
+   ss_hot     0.728 ns  0.817 ns  0.787 ns  128.0 uA  8.03 mV  0.23 mV
+   ff_cold    0.261 ns  0.299 ns  0.969 ns  165.4 uA  5.27 mV  0.34 mV
+   =========  ========  ========  ========  ========  =======  =======
+
 Power unit
 ----------
 
@@ -499,3 +568,42 @@ Flip run that does not flip
    Fix: none yet in the layout. A second NMOS row for the dynamic stage cut the latch nodes to
    11 and 12 fF, but it added 1 fF to each preamplifier output and was 0.09 ns slower at
    ss_hot. The preamplifier's loads and the latch are to be sized for these wire loads.
+
+Equalizer drops beside each other
+   Symptom: with the preamplifier's equalizers drawn in the PMOS row, at the outer ends of the
+   latch wings, the trip-point search of ``cmp_timing`` gave no step figure at tt or ss_hot
+   (extracted).
+   Cause: each equalizer took both preamplifier outputs on Metal4 drops 0.5 um apart and about
+   15 um long, past the channel and the NMOS row, which put 6.4 fF between ``amp_vout`` and
+   ``amp_vref`` (1.1 fF before).
+   Fix: the equalizers stand in an NWell of their own in the preamplifier's row, between its
+   pair and its tail, with a plain tie to the VIN track. Their drains and sources go up on
+   Metal2 to the preamplifier's channel, and only the gates rise on Metal4 to the
+   ``lose_vout`` and ``lose_vref`` tracks. The outputs then carry 9.3 and 10.3 fF, 2.9 fF of it
+   between them.
+
+Riser across another net's drop
+   Symptom: LVS found ``lose_vout`` and ``lose_vref`` joined on the first island layout.
+   Cause: the Metal4 riser to the ``lose_vref`` track crossed the Metal4 drop of XMOVP's drain
+   (``lose_vout``) on its way up.
+   Fix: the riser lands on the drop of XMORP's drain, the rightmost PMOS terminal of
+   ``lose_vref``, so that it overlaps only its own net.
+
+Riser pads too small and too close
+   Symptom: M2.d and M3.d at both equalizer gates, then M3.b against the first track of the
+   preamplifier's channel.
+   Cause: the via pads at the gates held less than 0.144 um2, and when lengthened upward they
+   came 0.07 um from the ``amp_tail`` track.
+   Fix: the pads are 0.75 um long and reach toward the row.
+
+Equalizer gates that kick one side
+   Symptom: with the island drawn mirrored (drain of XMEQV on ``amp_vout``, of XMEQR on
+   ``amp_vref``) the flip run did not flip at tt (extracted). With the couplings from
+   ``lose_vout`` and ``lose_vref`` to the outputs taken out of a copy of the netlist it gave
+   a 0.92 ns gap.
+   Cause: each gate couples most to the drain beside its contact (0.27 against 0.10 fF). At
+   precharge the inverter output of the winning side rises, so it kicked the winning side's
+   output up and the next decision leaned the same way.
+   Fix: both drains are on ``amp_vout``. Whichever side won, the same output is kicked, which
+   is a fixed offset that the trip point absorbs rather than a memory. The equalizers left with
+   the resized comparator (see "Current, delay and offset of the drawn comparator").
