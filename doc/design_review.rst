@@ -121,16 +121,20 @@ second pass worked the updated plan against the as-built netlists (V7 to V10).
        10 mV at tt, set by the latch NMOS pair (11.2 mV alone) because at 1.08 V the four-high
        stack decides before the input pair has gained.
      - high
-     - A dynamic preamplifier with its own tail ahead of the latch (double tail), untrimmed, with
-       the offset sigma budgeted at 4 mV at every corner.
+     - A resistor-loaded static preamplifier ahead of a double-tail latch, untrimmed, with the
+       offset sigma budgeted at 4 mV at every corner. Two double-tail rounds without it gave 6.6
+       and 9 mV, and the static stage 3.2 to 5.0 mV on the schematic. Drawn, the block's wires
+       slow the preamplifier, and the sigma is still over budget (``signoff/pending``), while the
+       mean output with mismatch is met.
      - Row ``cmp_offset_sigma`` (20 fixed-seed samples a corner, sigma at most 4 mV) and the
-       locked ``mean_output`` row with five samples a corner.
+       locked ``mean_output`` row with five samples a corner, both on the extracted comparator.
    * - V2
      - CI took 32 minutes on 8 cores before any extraction, 70 % of it in 36 regulation runs of
        1.2 us.
      - medium
-     - The regulation deck holds each load only as long as its window needs, 970 ns in all. No
-       required run is dropped.
+     - The regulation deck holds each load only as long as its window needs, 970 ns in all, and
+       every run uses the KLU solver, 20 % faster on the extracted netlists. No required run is
+       dropped.
      - The README's time table from the CI run.
    * - V3
      - CKR follows CLK's falling edge, so the register's sampling point moves with the clock's duty
@@ -162,9 +166,11 @@ second pass worked the updated plan against the as-built netlists (V7 to V10).
        so it resolves later than the 2 mV figure, while the 1 ps input bridge let the register
        take UP as soon as it moved.
      - high
-     - The UP bridge carries the UP-to-D path and setup, so every whole-circuit run samples UP
-       when the flip-flops would, and CKR sits later so that a flip at 0.5 mV meets setup at
-       ss_hot and 45 % duty. EN may land after the next CLK edge.
+     - The UP bridge carries the UP-to-D path and setup from the slow Liberty (0.69 ns), so every
+       whole-circuit run samples UP when the flip-flops would, and CKR sits later (1.37 ns after
+       CLK at ss_hot) so that a flip at 0.5 mV meets setup at ss_hot and 45 % duty. EN may land
+       after the next CLK edge. The drawn comparator is slower than that budget, so the row on
+       the flip stands in ``signoff/pending``.
      - The comparator timing bench at 0.5 mV; ``step`` and ``regulation`` at every corner with the
        bridge delays; the 45 % duty end in ``make crossings``.
    * - V8
