@@ -21,13 +21,14 @@ DECISION_AFTER = 1.8e-9
 CONVERGED = 0.5e-3
 
 # Comparator timing bench: in the step run UP rises in the cycle after 30 ns and falls in the one after
-# 32 ns, and the supply current is taken over 16 cycles from the falling clock edge after 8 ns. CKR lags
+# 32 ns, and the supply current is taken over 16 cycles from the falling clock edge after 7.5 ns, which
+# is 7.925 to 8.125 ns over the 45 to 55 % duty range, so the 41 ns record holds all 16. CKR lags
 # its edge by more than half a cycle, so the CKR edge of the clock edge after 30 ns is the first one
 # after 31.5 ns. In the flip run UP falls in the cycle after 8 ns and rises in the one after 10 ns.
 UP_RISES = 30e-9
 UP_FALLS = 32e-9
 CKR_AFTER = 31.5e-9
-SUPPLY_FROM = 8e-9
+SUPPLY_FROM = 7.5e-9
 SUPPLY_CYCLES = 16
 FLIP_FALLS = 8e-9
 FLIP_RISES = 10e-9

@@ -365,12 +365,12 @@ def level(t, ups, downs):
     return sum(edge(t, at - 50e-12, 100e-12) for at in ups) - sum(edge(t, at - 50e-12, 100e-12) for at in downs)
 
 
-def clock(t):
-    """The bench's clock: rising 50 % points at 1.025 + 2k ns and falling ones at 2.025 + 2k ns."""
+def clock(t, duty=0.5):
+    """The bench's clock: rising 50 % points at 1.025 + 2k ns and falling ones duty x 2 ns later."""
     if t < 1e-9:
         return 0.0
     phase = (t - 1e-9) % 2e-9
-    return 1.2 * (edge(phase, 0.0, 50e-12) - edge(phase, 1e-9, 50e-12))
+    return 1.2 * (edge(phase, 0.0, 50e-12) - edge(phase, duty * 2e-9, 50e-12))
 
 
 def cmp_search_case(trip_a=1.3e-3, trip_b=0.4e-3, kick=1.5e-3, runs=11, search=30e-3):
@@ -478,6 +478,14 @@ def cmp_step_case(up_rise=0.42e-9, up_fall=0.37e-9, gate_fall=0.50e-9, gate_rise
     spikes = [sum(1e-3 * max(1 - abs(t - at - 75e-12) / 100e-12, 0.0) for at in edges) for t in time]
     isupply = [-(current + spike) for spike in spikes]
     return time, [1.2] * len(time), [clock(t) for t in time], up, ckr, gate, isupply
+
+
+@pytest.mark.parametrize("duty", [0.45, 0.55])
+def test_cmp_step_at_the_duty_ends(duty):
+    time, supply, _, up, ckr, gate, isupply = cmp_step_case()
+    result = figures(measure.comparator_step(time, supply, [clock(t, duty) for t in time], up, ckr, gate, isupply))
+    assert result["iq_ua"] == pytest.approx(150.0, rel=0.01)
+    assert result["delay_ns"] == pytest.approx(0.42, abs=0.002)
 
 
 def test_cmp_step_known_answer():
