@@ -54,7 +54,7 @@ def simulate(bench, corner, extra):
         "command": " ".join(command),
         "status": result.returncode,
         "verdict": lines[-1] if lines else "(no output)",
-        "table": table.read_text().strip() if table.is_file() and result.returncode == 0 else "",
+        "table": table.read_text().strip() if table.is_file() else "",
         "error": (result.stderr.strip() or result.stdout.strip())[-2000:] if result.returncode else "",
     }
 
@@ -64,10 +64,12 @@ def section(title, record):
     if record["status"]:
         lines += [f"The run failed (exit {record['status']}):", "", "::", ""]
         lines += ["   " + line for line in record["error"].splitlines()]
-    else:
+        lines += [""]
+    if record["table"]:
         lines += [record["verdict"], "", "::", ""]
         lines += ["   " + line for line in record["table"].splitlines()]
-    return lines + [""]
+        lines += [""]
+    return lines
 
 
 def main():
