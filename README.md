@@ -49,27 +49,28 @@ through d_cosim on a Verilator build.
 
 ## Results
 
-Every figure below is schematic: transistors in ngspice with the register through d_cosim, from
-the `signoff run` of `.ci/run` on a clean clone on 2026-12-24 (the table is that run's
-`spec/table.md`). Corners: tt is 1.20 V and 25 C, ss_hot is 1.08 V, 85 C and the kit's worst-case
-resistors, ff_cold is 1.32 V, -40 C and best-case resistors, both extremes with the low capacitor
-corner. The mean-output row runs five fixed-seed mismatch samples a corner. The last eight rows
-are the blocks' own design targets, which gate nothing.
+The figures come from the `signoff run` of `.ci/run` on a clean clone on 2026-12-24 (the table is
+that run's `spec/table.md`). In every run the comparator and the power array are extracted from
+their layouts (capacitance only) and the output capacitor is schematic, which is why the
+sign-off labels each row "on the schematic". Corners: tt is 1.20 V and 25 C, ss_hot is 1.08 V,
+85 C and the kit's worst-case resistors, ff_cold is 1.32 V, -40 C and best-case resistors, both
+extremes with the low capacitor corner. The mean-output row runs five fixed-seed mismatch samples
+a corner. The rows after the register's flow are the blocks' own design targets.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Current of the weakest power unit, output held at 0.95 V (1/32 of 1.5 mA) | at least 46.875 | 52.42 | uA | ss_hot vout=0.95 | 52.42 | 204.7 | met on the schematic |
-| Mean output minus reference at 0.1 and 1.5 mA, typical corner | at least -20, at most 20 | 1.645 | mV | tt vref=0.95 | 0.8429 | 1.645 | met on the schematic |
-| Mean output minus reference at 0.1 and 1.5 mA, every corner | at least -20, at most 20 | 2.684 | mV | ff_cold vref=0.8 | 0.3521 | 2.684 | met on the schematic |
-| Mean output minus reference at 0.1 and 1.5 mA, every corner with mismatch, untrimmed | at least -20, at most 20 | -20.23 | mV | ss_hot vref=0.95 sample 5 | -20.23 | 14.55 | missed on the schematic |
-| Steady ripple peak-to-peak at 1 mA | at most 12 | 7.514 | mV | ff_cold vref=0.8 | 0.7981 | 7.514 | met on the schematic |
-| Steady ripple peak-to-peak at 1 mA (stretch) | at most 6 | 7.514 | mV | ff_cold vref=0.8 | 0.7981 | 7.514 | missed on the schematic (stretch) |
-| Supply current beyond the load at 0.1 mA, 500 MHz | at most 150 | 134.7 | uA | tt vref=0.95 | 119.6 | 134.7 | met on the schematic |
-| Supply current beyond the load at 0.1 mA, 500 MHz (stretch) | at most 80 | 134.7 | uA | tt vref=0.95 | 119.6 | 134.7 | missed on the schematic (stretch) |
-| Undershoot for a 0.2 to 0.8 mA load step with 1 ns edges | at most 90 | 53.42 | mV | ss_hot vref=0.95 | 9.357 | 53.42 | met on the schematic |
-| Settling to within 10 mV of the final mean after that step | at most 150 | 82.63 | ns | ss_hot vref=0.95 | 0 | 82.63 | met on the schematic |
-| Rise time for a reference step from 0.90 to 0.95 V at 0.3 mA | at most 100 | 33.76 | ns | ss_hot | 21.69 | 33.76 | met on the schematic |
-| From reset release until the output stays within 30 mV of the reference, at 0.1 mA | at most 2000 | 561.1 | ns | ff_cold vref=0.8 | 302.6 | 561.1 | met on the schematic |
+| Mean output minus reference at 0.1 and 1.5 mA, typical corner | at least -20, at most 20 | 1.41 | mV | tt vref=0.8 | -0.2607 | 1.41 | met on the schematic |
+| Mean output minus reference at 0.1 and 1.5 mA, every corner | at least -20, at most 20 | 1.552 | mV | ff_cold vref=0.8 | -0.4442 | 1.552 | met on the schematic |
+| Mean output minus reference at 0.1 and 1.5 mA, every corner with mismatch, untrimmed | at least -20, at most 20 | -9.69 | mV | ss_hot vref=0.95 sample 3 | -9.69 | 9.522 | met on the schematic |
+| Steady ripple peak-to-peak at 1 mA | at most 12 | 7.252 | mV | tt vref=0.8 | 2.369 | 7.252 | met on the schematic |
+| Steady ripple peak-to-peak at 1 mA (stretch) | at most 6 | 7.252 | mV | tt vref=0.8 | 2.369 | 7.252 | missed on the schematic (stretch) |
+| Supply current beyond the load at 0.1 mA, 500 MHz | at most 150 | 135.5 | uA | tt vref=0.95 | 125.5 | 135.5 | met on the schematic |
+| Supply current beyond the load at 0.1 mA, 500 MHz (stretch) | at most 80 | 135.5 | uA | tt vref=0.95 | 125.5 | 135.5 | missed on the schematic (stretch) |
+| Undershoot for a 0.2 to 0.8 mA load step with 1 ns edges | at most 90 | 60.51 | mV | ss_hot vref=0.95 | 17.06 | 60.51 | met on the schematic |
+| Settling to within 10 mV of the final mean after that step | at most 150 | 94.57 | ns | ss_hot vref=0.8 | 17.21 | 94.57 | met on the schematic |
+| Rise time for a reference step from 0.90 to 0.95 V at 0.3 mA | at most 100 | 36.41 | ns | ss_hot | 20.83 | 36.41 | met on the schematic |
+| From reset release until the output stays within 30 mV of the reference, at 0.1 mA | at most 2000 | 561.1 | ns | ff_cold vref=0.8 | 303.2 | 561.1 | met on the schematic |
 | Model undershoot against the transistors' for the load step, same corner | at most 15 |  | % |  |  |  | not measured |
 | Failures of the shift register's self-checking bench | at most 0 |  |  |  |  |  | not measured |
 | Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -77,29 +78,34 @@ are the blocks' own design targets, which gate nothing.
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Weakest unit at ff_cold with the output at 0.80 V (5.3 to 5.9 times the slow, hot minimum) | at least 273, at most 306 | 287 | uA | ff_cold vout=0.8 | 287 | 287 | met on the schematic (stretch) |
-| Off current of all 34 units (10 nA a unit) | at most 340 | 3.546 | nA | ss_hot | 0.9179 | 3.546 | met on the schematic (stretch) |
-| Gate edge of a unit's driver, 10 to 90 % | at most 100 | 67.43 | ps | ss_hot | 44.46 | 67.43 | met on the schematic (stretch) |
-| CLK to UP at 2 mV overdrive | at most 0.35 | 0.7029 | ns | ss_hot | 0.2586 | 0.7029 | missed on the schematic (stretch) |
-| CLK to the proportional pair's gates | at most 0.5 | 0.8219 | ns | ss_hot | 0.3103 | 0.8219 | missed on the schematic (stretch) |
-| Offset with the reference through 1 kOhm and the hold capacitor | at least -3, at most 3 | 1.4 | mV | ss_hot | 1 | 1.4 | met on the schematic (stretch) |
-| CLK to the register's clock CKR | at least 1.1, at most 1.3 | 1.284 | ns | ss_hot | 1.12 | 1.284 | met on the schematic (stretch) |
-| Comparator and clock current at 500 MHz | at most 50 | 112.2 | uA | tt | 112.2 | 112.2 | missed on the schematic (stretch) |
+| Off current of all 34 units (10 nA a unit) | at most 340 | 3.545 | nA | ss_hot | 0.9027 | 3.545 | met on the schematic (stretch) |
+| Gate edge of a unit's driver, 10 to 90 % | at most 100 | 58.53 | ps | ss_hot | 39.14 | 58.53 | met on the schematic (stretch) |
+| CLK to UP at 2 mV overdrive | at most 0.35 | 1.043 | ns | ss_hot | 0.3121 | 1.043 | missed on the schematic (stretch) |
+| CLK to the proportional pair's gates | at most 0.5 | 1.165 | ns | ss_hot | 0.3609 | 1.165 | missed on the schematic (stretch) |
+| Offset with the reference through 1 kOhm and the hold capacitor | at least -3, at most 3 | 1.113 | mV | ss_hot | 0.1757 | 1.113 | met on the schematic (stretch) |
+| CLK to the register's clock CKR | at least 1.1, at most 1.45 | 1.558 | ns | ss_hot | 1.23 | 1.558 | missed on the schematic (stretch) |
+| Offset sigma of the comparator, untrimmed, 20 mismatch samples a corner | at most 4 |  | mV |  |  |  | not measured |
+| CLK to UP at 2 mV overdrive, slow corner budget | at most 0.7 | 1.043 | ns | ss_hot | 1.043 | 1.043 | missed on the schematic |
+| UP at a 0.5 mV flip to CKR, against the register's path and setup at 45 % duty | at least 0.6 |  | ns |  |  |  | not measured |
+| Comparator and clock current at 500 MHz | at most 50 | 146.1 | uA | tt | 146.1 | 146.1 | missed on the schematic (stretch) |
 
-The main figures sit well inside the specification at every corner on the schematic: at worst
-2.7 mV of mean error, 7.5 mV of ripple at 1 mA (ff_cold), 53 mV of undershoot and 83 ns of
-settling (ss_hot), a 34 ns rise and a 561 ns start-up. The one binding miss is the mean output
-with mismatch, -20.23 mV at ss_hot for one sample, which comes from the comparator's offset
-(about 10 mV sigma against a 3 mV budget). It stands in `signoff/pending` with the rows whose part
-is not built yet.
+Every locked row that is built is met at every corner on the extracted core, the mean output
+with mismatch included (-9.7 to 9.5 mV). The drawn comparator misses its own budgets: CLK to UP
+is 1.04 ns at ss_hot against 0.70 ns, it does not flip within the cycle at 0.5 mV at tt and
+ss_hot, and its offset sigma is over 4 mV (one ff_cold sample of the offset bench stopped with
+a time step too small, so that row has no value in this run). These stand in `signoff/pending`
+with the parts of release 0.3, and the three attempts are in doc/design_notes.rst. The power
+array and the comparator pass the kit's DRC and LVS in their own configurations, and the rule
+script finds no LU.b or wide-line spacing violation in either.
 
-The cycle model (`make model`, model figures) gives 11.3 mV of ripple at worst at ff_cold over
-240 to 300 uA of unit current and 0.3 to 0.8 ns of pair latency, and 60 mV of undershoot and
-87 ns of settling at ss_hot.
+In that run the planted unit and comparator faults were not caught, because they changed only the
+netlists while the runs simulate the extracted layouts. Both now change the layout script too.
 
 ## Getting started
 
-The kit must be under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45, Verilator and Python 3 on the
-path. Two commands do all the set-up and run the regulator and the tests:
+The kit must be under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45, Verilator, KLayout (and its
+Python module) and Python 3 on the path. Two commands do all the set-up and run the regulator and
+the tests:
 
 ```
 make demo     # the load step at tt, with a plot of VOUT, the load and the units on in build/
@@ -107,46 +113,52 @@ make test     # the measurement, model and register tests
 ```
 
 `make sim BENCH=step CORNER=ss_hot` runs one bench at one corner, `make model` prints the cycle
-model's comparison of loops, and `make signoff` runs the whole sign-off. The Python packages that
+model's comparison of loops, `make layout` draws both blocks into build/layout/, `make rules`
+measures LU.b and the wide-line spacing on them, `make crossings` runs the blocks' shortest
+benches at the crossings into doc/crossings.rst, and `make signoff` runs the whole sign-off. The Python packages that
 the tests and plots import are pytest and matplotlib (`python3 -m pip install pytest matplotlib`).
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges what the project has built against the
-specification's rows (`signoff help`). `.ci/run` runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending`. Only a last line of SIGNOFF PASS is signed off. A last
-line of SIGNOFF OPEN means that everything that failed is on the pending list, which is the state
-of this release.
+specification's rows (`signoff help`). `.ci/run` runs the project's own rule script, then
+`signoff run` on every configuration in `signoff/` (the whole circuit in `sawreg.toml`, and each
+drawn block with the kit's DRC, LVS and extraction in `sawreg_cmp.toml` and `sawreg_array.toml`),
+and prints `signoff/pending`. Only a last line of SIGNOFF PASS is signed off. A last
+line of SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Simulation time
 
-The same CI run took 29 minutes 51 seconds on 8 cores, of which the sign-off took 1777 s, with
-193 core-minutes in all. Each run is one ngspice process on one thread, with `method=gear
-reltol=1e-3`. The whole circuit costs about 180 core-seconds a simulated microsecond, because the
-comparator's fast edges hold the time step near 15 ps whatever the .tran step. The table is
-printed by `benches/bench_times.py` at the end of every CI run (wall time of each run while eight
-ran at once).
+The CI run took 39 minutes on 8 cores, of which the whole circuit's sign-off took 2301 s and the
+drawn blocks' configurations ran beside it in under 30 s each. Each run is one ngspice process on
+one thread, with `method=gear reltol=1e-3` and the KLU solver. With the extracted comparator and
+array the whole circuit costs about 250 to 290 core-seconds a simulated microsecond, against about
+220 with both blocks schematic. The table is printed by `benches/bench_times.py` at the end of
+every CI run (wall time of each run while several ran at once). The run is over the 30 minute
+aim: the 36 regulation runs, 30 of them mismatch samples of the locked mean-output row, take 55 %
+of the core time, and the six start-up runs of 2.2 us set the longest path.
 
 | bench | runs | simulated us | core-seconds | core-seconds per us |
 |---|---|---|---|---|
-| unit | 7 | 1.20 | 36 | 30 |
-| cmp | 3 | 1.32 | 46 | 35 |
-| regulation | 36 | 43.20 | 7753 | 179 |
-| step | 6 | 4.20 | 763 | 182 |
-| rise | 3 | 1.35 | 272 | 202 |
-| startup | 6 | 13.20 | 2265 | 172 |
+| cmp | 63 | bisection runs | 742 | |
+| cmp_timing | 3 | several transients a run | 53 | |
+| regulation | 36 | 34.92 | 8705 | 249 |
+| rise | 3 | 1.35 | 362 | 268 |
+| startup | 6 | 13.20 | 3801 | 288 |
+| step | 6 | 4.20 | 1111 | 265 |
+| unit | 7 | 1.20 | 96 | 80 |
 
-The planted faults reran their rows in 223 s. On a machine with 2 cores the sign-off would take
-about four times as long.
+On a machine with 2 cores the sign-off would take about four times as long.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | sawreg_cmp, sawreg_unit, sawreg_array and sawreg_cout (generated by gen_array.py), sawreg_shift (the d_cosim interface), sawreg_top |
+| layout/ | the klayout.db scripts of the comparator and the power array, the rule script for LU.b and the wide-line spacing, and the PNG writer |
 | rtl/ | sawreg_shift.sv, its d_cosim wrapper and build rule |
-| benches/ | ngspice decks, the measurement script and the bench time report |
+| benches/ | ngspice decks, the measurement script, the bench time report and the crossings |
 | model/ | the cycle model of the loop |
-| signoff/ | the sign-off configuration, the locked limits and corners, and the pending list |
-| tests/ | tests of the measurements, model and register; cases/ holds their inputs and faults/ the planted faults |
-| doc/ | design review and design notes |
+| signoff/ | the sign-off configurations (the whole circuit and each drawn block), the locked limits and corners, and the pending list |
+| tests/ | tests of the measurements, model, register, rule script and time report; cases/ holds their inputs and faults/ the planted faults |
+| doc/ | design review, design notes, crossings and the layout pictures |
