@@ -29,8 +29,9 @@ class RuleError(Exception):
 
 def kit_layers():
     """Map every layer name of the kit's layer properties to (layer, datatype)."""
-    path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
-                        "klayout", "tech", "sg13g2.lyp")
+    if "PDK_ROOT" not in os.environ:
+        raise RuleError("PDK_ROOT is not set, so the kit's layer properties cannot be found")
+    path = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
     try:
         root = ElementTree.parse(path).getroot()
     except (OSError, ElementTree.ParseError) as error:

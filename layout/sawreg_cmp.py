@@ -142,6 +142,17 @@ def via(cell, lower, x, y):
     box(cell, upper, x - 0.1, y - 0.145, x + 0.1, y + 0.145)
 
 
+def riser(x, y, track, upward, cuts=("Via2", "Via3")):
+    """A via stack at a terminal with its Metal2 and Metal3 pads, and a Metal4 line to a track."""
+    for name in cuts:
+        box(top, name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    low, high = (y - 0.145, y + 0.6) if upward else (y - 0.6, y + 0.145)
+    for name in ("Metal2", "Metal3"):
+        box(top, name, x - 0.1, low, x + 0.1, high)
+    box(top, "Metal4", x - 0.1, min(y, track) - 0.145, x + 0.1, max(y, track) + 0.145)
+    box(top, "Via3", x - 0.095, track - 0.095, x + 0.095, track + 0.095)
+
+
 def pin(cell, name, text, x1, y1, x2, y2):
     number, _ = LAYERS[name]
     cell.shapes(layout.layer(number, 2)).insert(pya.DBox(x1, y1, x2, y2))
@@ -394,13 +405,7 @@ for x, y, net in nmos.terminals:
     box(top, "Metal2", x - 0.1, min(y, ty) - 0.145, x + 0.1, max(y, ty) + 0.145)
     box(top, "Via2", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
 for x, y, net in pmos.terminals:
-    ty = track_y[net]
-    for name in ("Metal2", "Metal3"):
-        box(top, name, x - 0.1, y - 0.145, x + 0.1, y + 0.6)
-    for name in ("Via2", "Via3"):
-        box(top, name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(top, "Metal4", x - 0.1, ty - 0.145, x + 0.1, y + 0.145)
-    box(top, "Via3", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
+    riser(x, y, track_y[net], True)
 spans = {net: [x for x, _, n in nmos.terminals + pmos.terminals if n == net] for net in tracks}
 
 # preamplifier channel: Metal2 up from its row, and the resistors' Metal4 risers
@@ -410,24 +415,12 @@ for x, y, net in preamp.terminals:
     box(top, "Via2", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
 preamp_spans = {net: [x for x, _, n in preamp.terminals if n == net] for net in PREAMP_TRACKS}
 for x, y, net in risers:
-    for name in ("Via1", "Via2", "Via3"):
-        box(top, name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    for name in ("Metal2", "Metal3"):
-        box(top, name, x - 0.1, y - 0.145, x + 0.1, y + 0.6)
-    ty = preamp_y[net]
-    box(top, "Metal4", x - 0.1, y - 0.145, x + 0.1, ty + 0.145)
-    box(top, "Via3", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
+    riser(x, y, preamp_y[net], True, ("Via1", "Via2", "Via3"))
     preamp_spans[net].append(x)
 
 # the dynamic stage's gates, down on Metal4 across the tap strip
 for x, y, net in nmos.far:
-    ty = preamp_y[net]
-    for name in ("Via2", "Via3"):
-        box(top, name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    for name in ("Metal2", "Metal3"):
-        box(top, name, x - 0.1, y - 0.6, x + 0.1, y + 0.145)
-    box(top, "Metal4", x - 0.1, ty - 0.145, x + 0.1, y + 0.145)
-    box(top, "Via3", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
+    riser(x, y, preamp_y[net], False)
     preamp_spans[net].append(x)
 
 # pins at the track ends

@@ -99,7 +99,9 @@ array and the comparator pass the kit's DRC and LVS in their own configurations,
 script finds no LU.b or wide-line spacing violation in either.
 
 In that run the planted unit and comparator faults were not caught, because they changed only the
-netlists while the runs simulate the extracted layouts. Both now change the layout script too.
+netlists while the runs simulate the extracted layouts. Both now change the layout script too and
+rebuild the layout, which makes the sign-off rerun the whole circuit's rows on a clean copy before
+it plants them. That rerun is not yet timed in a CI run.
 
 ## Getting started
 
