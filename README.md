@@ -92,16 +92,15 @@ a corner. The rows after the register's flow are the blocks' own design targets.
 Every locked row that is built is met at every corner on the extracted core, the mean output
 with mismatch included (-9.7 to 9.5 mV). The drawn comparator misses its own budgets: CLK to UP
 is 1.04 ns at ss_hot against 0.70 ns, it does not flip within the cycle at 0.5 mV at tt and
-ss_hot, and its offset sigma is over 4 mV (one ff_cold sample of the offset bench stopped with
-a time step too small, so that row has no value in this run). These stand in `signoff/pending`
+ss_hot, and its offset sigma is over 4 mV (one ff_cold sample of the offset bench stops with
+a time step too small, so that row has no value). These stand in `signoff/pending`
 with the parts of release 0.3, and the three attempts are in doc/design_notes.rst. The power
 array and the comparator pass the kit's DRC and LVS in their own configurations, and the rule
 script finds no LU.b or wide-line spacing violation in either.
 
-In that run the planted unit and comparator faults were not caught, because they changed only the
-netlists while the runs simulate the extracted layouts. Both now change the layout script too and
-rebuild the layout, which makes the sign-off rerun the whole circuit's rows on a clean copy before
-it plants them. That rerun is not yet timed in a CI run.
+The planted faults are caught: the narrow unit resistor fails unit_current, the swapped
+preamplifier inputs fail function_tt, and the missing VOUT via fails the array's LVS. Both circuit
+faults change the layout script as well as the netlist, because the runs simulate the layouts.
 
 ## Getting started
 
@@ -131,24 +130,26 @@ line of SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Simulation time
 
-The CI run took 39 minutes on 8 cores, of which the whole circuit's sign-off took 2301 s and the
-drawn blocks' configurations ran beside it in under 30 s each. Each run is one ngspice process on
+The last CI run on a clean clone (2026-12-24) took 37 minutes 33 seconds on 8 cores, of which the
+whole circuit's sign-off took 2206 s (1996 s of rows and 208 s of planted faults), and the drawn
+blocks' configurations ran beside it in under a minute each. Each run is one ngspice process on
 one thread, with `method=gear reltol=1e-3` and the KLU solver. With the extracted comparator and
-array the whole circuit costs about 250 to 290 core-seconds a simulated microsecond, against about
-220 with both blocks schematic. The table is printed by `benches/bench_times.py` at the end of
-every CI run (wall time of each run while several ran at once). The run is over the 30 minute
-aim: the 36 regulation runs, 30 of them mismatch samples of the locked mean-output row, take 55 %
-of the core time, and the six start-up runs of 2.2 us set the longest path.
+array the whole circuit costs about 240 to 275 core-seconds a simulated microsecond, against about
+220 with both blocks schematic (a step run at tt, 154 s schematic against 204 s extracted). The
+table is printed by `benches/bench_times.py` at the end of every CI run (wall time of each run
+while several ran at once). The run is over the 30 minute aim: the 36 regulation runs, 30 of them
+mismatch samples of the locked mean-output row, take 65 % of the core time, and the six start-up
+runs of 2.2 us set the longest path.
 
 | bench | runs | simulated us | core-seconds | core-seconds per us |
 |---|---|---|---|---|
-| cmp | 63 | bisection runs | 742 | |
-| cmp_timing | 3 | several transients a run | 53 | |
-| regulation | 36 | 34.92 | 8705 | 249 |
-| rise | 3 | 1.35 | 362 | 268 |
-| startup | 6 | 13.20 | 3801 | 288 |
-| step | 6 | 4.20 | 1111 | 265 |
-| unit | 7 | 1.20 | 96 | 80 |
+| cmp | 63 | bisection runs | 620 | |
+| cmp_timing | 3 | several transients a run | 36 | |
+| regulation | 36 | 34.92 | 9568 | 274 |
+| rise | 3 | 1.35 | 331 | 245 |
+| startup | 6 | 13.20 | 3109 | 236 |
+| step | 6 | 4.20 | 1015 | 242 |
+| unit | 7 | 1.20 | 118 | 98 |
 
 On a machine with 2 cores the sign-off would take about four times as long.
 
