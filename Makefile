@@ -34,21 +34,24 @@ packages:
 test: rtl packages
 	$(PYTHON) -m pytest -q tests
 
-sim: rtl
+# sim and demo simulate the drawn blocks as extracted from build/layout/, and the register
+# through its d_cosim library, so both are built first.
+sim: rtl layout
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "unknown bench '$(BENCH)': choose one of $(BENCHES)" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)': choose one of $(CORNERS)" >&2; exit 2;; esac
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-demo: rtl packages
+demo: rtl layout packages
 	signoff sim $(CONFIG) step --corner tt --at vref=0.9
 	$(PYTHON) benches/plot_step.py build/signoff/sawreg.sim.step/spec/step/tt_vref_0.9/step.dat build/demo_step.png
 
 # Datasheet curves from a sign-off run's tables
 SPEC ?= build/signoff/sawreg/spec
+STEP_SPEC ?= $(SPEC)
 
 .PHONY: datasheet_plots
 datasheet_plots: packages
-	$(PYTHON) benches/plot_datasheet.py $(SPEC) doc
+	$(PYTHON) benches/plot_datasheet.py $(SPEC) doc $(STEP_SPEC)
 
 model:
 	$(PYTHON) model/cycle.py report

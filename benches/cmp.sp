@@ -77,6 +77,9 @@ while run < 11
     alterparam trial_b = $next_b
     reset
   end
+  * Some mismatch samples stop with a time step too small at reltol 1e-3. The tighter option is
+  * set before every transient, because set once above the loop it did not hold past a reset.
+  option reltol=1e-4
   save v(VIN) v(CLK) v(UP) v(VOUT) v(VREF) v(vref_source)
   tran 50p 12.9n
   wrdata cmp.dat v(VIN) v(CLK) v(UP) v(VOUT) v(VREF) v(vref_source)

@@ -8,6 +8,12 @@ import sys
 PERIOD = 2e-9
 CYCLES = 100
 
+# Regulation bench: the error at 1.5 mA is the mean over the last HIGH_LOAD_CYCLES of its plateau,
+# every other figure is taken over the last CYCLES of its own. On the extracted core at tt, ss_hot
+# and ff_cold a 100 ns mean at 1.5 mA stays within 0.2 mV of the 200 ns one wherever it is taken
+# after the loop has settled.
+HIGH_LOAD_CYCLES = 50
+
 # Unit bench: unit k is on from 2.2 ns + k * 5 ns for 4.3 ns, and is measured over the last 2 ns
 UNITS = 34
 UNIT_PITCH = 5e-9
@@ -191,8 +197,8 @@ def last_exit(time, signal, centre, band, after):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def plateaus(time, load, level, tolerance=0.01):
-    """Longest stretch in which the load current stays within tolerance of level."""
+def plateaus(time, load, level, tolerance=0.01, cycles=CYCLES):
+    """Longest stretch in which the load current stays within tolerance of level, at least `cycles` long."""
     best, start = None, None
     for t, value in zip(time + [math.inf], load + [math.nan]):
         inside = abs(value - level) <= tolerance * level
@@ -204,22 +210,23 @@ def plateaus(time, load, level, tolerance=0.01):
                 best = (start, stop)
             start = None
         last_time = t
-    if best is None or best[1] - best[0] < CYCLES * PERIOD:
-        raise MeasureError(f"the load never stays at {level * 1e3:g} mA for {CYCLES} cycles")
+    if best is None or best[1] - best[0] < cycles * PERIOD:
+        raise MeasureError(f"the load never stays at {level * 1e3:g} mA for {cycles} cycles")
     return best
 
 
 def regulation(time, vout, vref, programme, iload, isupply):
-    """err_mv at 0.1 and 1.5 mA, ripple_mv at 1 mA and iq_ua at 0.1 mA, each over the last 100 cycles of its plateau.
+    """err_mv at 0.1 and 1.5 mA, ripple_mv at 1 mA and iq_ua at 0.1 mA, over the last 100 cycles of each plateau
+    (the last 50 for err_mv at 1.5 mA).
 
     The plateaus are found on the programmed load (in mA), because the sink fades when VOUT collapses.
     """
     supply = [-value for value in isupply]  # ngspice counts a source's current from its plus node, so a supplied current is negative
     programme = [1e-3 * value for value in programme]
     figures = []
-    for level in (0.1e-3, 1.5e-3):
-        _, stop = plateaus(time, programme, level)
-        start = stop - CYCLES * PERIOD
+    for level, cycles in ((0.1e-3, CYCLES), (1.5e-3, HIGH_LOAD_CYCLES)):
+        _, stop = plateaus(time, programme, level, cycles=cycles)
+        start = stop - cycles * PERIOD
         figures.append(("err_mv", 1e3 * (mean(time, vout, start, stop) - mean(time, vref, start, stop))))
     _, stop = plateaus(time, programme, 1e-3)
     low, high = extremes(time, vout, stop - CYCLES * PERIOD, stop)

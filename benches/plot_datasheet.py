@@ -6,6 +6,7 @@ from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
+matplotlib.rcParams["path.simplify"] = False
 import matplotlib.pyplot as plt  # noqa: E402
 
 import measure  # noqa: E402
@@ -17,6 +18,9 @@ MARKERS = {"0.8": "o", "0.95": "s"}
 SOURCE = "extracted comparator and array, schematic capacitor"
 SIZE = (7.8, 5.0)
 DPI = 90
+
+# The pair moves VOUT every 2 ns clock, so the step curve needs every point of the bench's table
+FINEST_GAP_NS = 0.25
 
 
 def table(folder, bench, run):
@@ -43,6 +47,10 @@ def plot_step(folder, picture):
         vout, _, programme = columns[:3]
         midpoint, before, _ = measure.undershoot(time, vout, programme)
         nanoseconds, values = clipped(time, vout, midpoint, -20, 150)
+        gap = max(later - earlier for earlier, later in zip(nanoseconds, nanoseconds[1:]))
+        if gap > FINEST_GAP_NS:
+            raise measure.MeasureError(f"the {corner} step table has points {gap:.2f} ns apart, so it is not the "
+                                       f"bench's full-resolution output")
         upper.plot(nanoseconds, [1e3 * (value - before) for value in values], color=COLOURS[corner], label=corner)
         nanoseconds, load = clipped(time, programme, midpoint, -20, 150)
         lower.plot(nanoseconds, load, color=COLOURS[corner])
@@ -146,11 +154,11 @@ PLOTS = {"datasheet_step.png": plot_step, "datasheet_mean_error.png": plot_mean_
          "datasheet_startup.png": plot_startup, "datasheet_rise.png": plot_rise}
 
 
-def main(folder, output):
+def main(folder, output, step_folder=None):
     Path(output).mkdir(parents=True, exist_ok=True)
     for name, plot in PLOTS.items():
         try:
-            plot(folder, Path(output) / name)
+            plot((step_folder or folder) if plot is plot_step else folder, Path(output) / name)
         except measure.MeasureError as error:
             print(f"plot_datasheet.py {name}: {error}", file=sys.stderr)
             return 1
@@ -158,6 +166,6 @@ def main(folder, output):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_datasheet.py SPEC_FOLDER OUT_FOLDER")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_datasheet.py SPEC_FOLDER OUT_FOLDER [STEP_SPEC_FOLDER]")
     sys.exit(main(*sys.argv[1:]))

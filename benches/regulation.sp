@@ -4,16 +4,24 @@
 .include harness.sp
 
 VREFS vref_source 0 {vref}
-VRST rst_source 0 pwl(0 0 11n 0 11.05n {vdd})
 
-* 0.1 mA to 260 ns, 1 mA from 330 to 630 ns, 1.5 mA from 670 ns, each judged over its last 200 ns
-VPROFILE load_ma 0 pwl(0 0.1 260n 0.1 330n 1 630n 1 670n 1.5)
+* RST_N rises between two CKR edges, 0.6 ns or more from either at every corner (CKR 1.23 to
+* 1.56 ns after CLK, and 0.313 ns later in the register's bridge)
+VRST rst_source 0 pwl(0 0 5n 0 5.05n {vdd})
 
-.ic v(vout)={vref}
+* 0.1 mA to 240 ns, 1 mA from 350 to 570 ns, 1.5 mA from 640 ns. The error at 1.5 mA is judged
+* over the last 100 ns, the rest over the last 200 ns of their plateaus.
+* The ramps are no faster than the register follows (one unit in 6 ns at ss_hot), because a
+* faster one leaves a deficit that the loop overshoots and takes 100 ns to settle.
+* VOUT starts 10 mV above VREF, so the load brings it down to the trip point whatever the
+* offset. Precharged to VREF, a sample with +8.6 mV of offset overshot and read 1.15 mV high.
+VPROFILE load_ma 0 pwl(0 0.1 240n 0.1 350n 1 570n 1 640n 1.5)
+
+.ic v(vout)={vref + 0.01}
 
 .control
 save v(vout) v(vref_source) v(load_ma) i(vload) i(vsupply)
-tran 50p 970n
+tran 50p 760n
 set wr_singlescale
 set wr_vecnames
 wrdata regulation.dat v(vout) v(vref_source) v(load_ma) i(vload) i(vsupply)

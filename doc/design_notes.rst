@@ -294,6 +294,110 @@ Current, delay and offset of the drawn comparator
    ff_cold    0.261 ns  0.299 ns  0.969 ns  165.4 uA  5.27 mV  0.34 mV
    =========  ========  ========  ========  ========  =======  =======
 
+StrongARM comparator of release 0.4
+-----------------------------------
+
+The notes above cover the comparators of releases 0.1 to 0.3. Release 0.4 keeps the static
+preamplifier and puts the StrongARM latch behind it, with one equal inverter on each output, a
+NOR SR latch behind the inverters and two equalizers on the preamplifier's outputs. The
+figures below are ``cmp_timing`` on the schematic unless a note says otherwise, run with
+``signoff sim signoff/sawreg_cmp.toml cmp_timing --schematic`` on a copy of the netlist with the
+sizes named.
+
+Resistor loads alone cap the preamplifier's gain
+   Symptom: a 32 um by 1 um NMOS pair with rhigh loads and a 20 uA tail gave a DC gain of only
+   3.8 at ss_hot with VREF 0.95 V (scratch deck of the pair and loads, schematic), with its drain
+   69 mV above its saturation voltage. A 64 um pair gave 4.1.
+   Cause: the pair runs at a gm/ID of 20 to 23 per volt, but its own output resistance is only
+   16 times 1/gm at that small VDS, and it sits in parallel with the load. A larger load drop
+   takes the VDS that the pair needs.
+   Fix: PMOS bleed sources (XMBV, XMBR) carry about 40 % of each side's current past the load,
+   so the load can be larger for the same drop, and the pair is 16 um by 1 um so its drain
+   capacitance does not slow the outputs. The bias comes from VIN less one VGS through rhigh, so
+   the drop follows the supply. The ``preamp`` bench's gain and the pair's VDS less its
+   saturation voltage (VDsat from the device's operating point, the same deck with the
+   pair's and the bleed's ``vds`` and ``vdss`` printed, ``--schematic``) are:
+
+   ================  =========  =========  ==================  ==========
+   Corner            VREF       Gain       Pair VDS - VDsat    Tail
+   ================  =========  =========  ==================  ==========
+   ss_hot            0.90 V     5.24       112 mV              24.9 uA
+   ss_hot            0.95 V     5.19       63 mV               25.2 uA
+   tt                0.95 V     6.58       169 mV              30.9 uA
+   ff_cold           0.95 V     8.38       279 mV              39.2 uA
+   ss_cold           0.95 V     8.20       96 mV               21.4 uA
+   ff_passives_wcs   0.95 V     9.51       234 mV              25.8 uA
+   ================  =========  =========  ==================  ==========
+
+   The bleeds keep 61 mV above their own saturation voltage at ss_hot and VREF 0.95 V.
+
+Bent bias resistor changed the tail
+   Symptom: drawing the 120 um bias rhigh with three bends in place of one took the tail from
+   25 to 14.7 uA at ss_hot and the gain to 3.84.
+   Cause: the kit's rhigh counts its bends, so the same l gives a different resistance.
+   Fix: l = 60 um with three bends, which gives the 25 uA again.
+
+Equalizers released before the latch had precharged
+   Symptom: with both equalizer gates released straight by CLK's fall (an AOI gate of CLK and
+   the two decisions), the flip at 0.5 mV took 0.862 ns at ss_hot and VREF 0.95 V against
+   0.68 ns. The preamplifier's outputs swung by 1.2 to 1.7 mV in the first 0.2 ns after release.
+   Cause: the StrongARM precharges after CLK falls, and the inner node of the side that lost
+   rises by the whole supply, which kicks its input device's gate. With the equalizers already
+   open, that kick stays on one output as memory of the last decision.
+   Fix: the equalizer gate is a NOR of the two decision inverters, so the equalizers open only
+   once both StrongARM outputs are high again. It opened 0.42 ns after CLK fell with 0.5 um
+   precharge devices, and 0.32 ns with 1 um ones (outputs) and 2 um ones (inner nodes).
+
+StrongARM slowed by its own kick on the preamplifier
+   Symptom: CLK to UP was 0.69 ns at ss_hot and 0.63 ns at ss_cold with a 4 um by 0.2 um
+   StrongARM pair. The two outputs fell together to about 0.54 V and took 0.3 ns more to part.
+   Cause: when the tail turns on, the pair's sources fall by about 0.45 V and pull the
+   preamplifier's outputs down by 0.18 V through the gate capacitance, so the pair decides with
+   less overdrive. At ss_cold the threshold is higher and the loss is larger.
+   Fix: a 5 um by 0.13 um pair on an 8 um tail, both in two fingers, which gives more current
+   for the same charge. Offset sigma stays at 2.2 to 3.3 mV (next notes).
+
+Slow rise of UP through the NOR latch
+   Symptom: UP rose 0.24 ns after the decision at ss_hot, through up_n and the two series PMOS
+   of UP's NOR, against 0.13 ns for its fall.
+   Cause: the decision inverters were balanced, so they tripped late on the falling StrongARM
+   output, and the feedback NMOS of UP's NOR was as wide as its set input.
+   Fix: inverters skewed four to one, the feedback NMOS at 0.7 um and up_n's set NMOS at 2 um.
+   CLK to UP at 2 mV fell from 0.571 to 0.487 ns at ss_hot.
+
+Flip not resolved with slow passives at the fast corner
+   Symptom: at ff_passives_wcs the 0.5 mV flip run gives no figure (schematic), while the 2 mV
+   step takes 0.18 ns.
+   Cause: with slow resistors and cold fast transistors the preamplifier's time constant is
+   0.89 ns (scratch deck), so within the 0.85 ns between release and the next decision its
+   outputs cover only part of the way to the new input. The equalizers leave about a tenth of
+   the old difference, which is more than a 0.5 mV flip brings.
+   Fix: none in this release. The corner is a crossing outside CI, where ``make crossings``
+   runs the step bench on the whole regulator.
+
+Offset samples stopping with a time step too small
+   Symptom: in the release 0.3 CI run, sample 16 of the offset bench at ff_cold stopped with
+   ``Timestep too small`` at node clk, so the sigma row had no value. The same run on that
+   commit reproduced it.
+   Cause: not traced to a device. It is the kit's MOS at reltol 1e-3 on a fast edge.
+   Fix: the offset bench sets reltol 1e-4 before every transient of its search. Set once at
+   the top of the control block it did not hold past a reset, and the sample failed again.
+   With the option before each transient the sample runs to an answer, at 1.5 times the run
+   time.
+
+Current of the comparator
+   Symptom: the block draws 130.5 uA at tt in ``cmp_timing``, with UP and the pair switching on
+   every cycle at 2 mV, against 146 uA for release 0.3.
+   Cause: a copy of the netlist with one supply a group (schematic, tt) gives 32.8 uA for the
+   preamplifier and its bias, 25.2 uA for the StrongARM, 14.8 uA for the decision inverters and
+   the equalizer gate, 23.9 uA for the SR latch and UP's load, 13.3 uA for PEN and its load and
+   20.5 uA for the clock inverter and the CKR chain with its load. No path conducts from VIN
+   to VSS in either phase but the preamplifier's. In the regulator UP switches on fewer
+   cycles, and the whole regulator draws 114.2 uA at tt and VREF 0.95 V (``signoff sim
+   signoff/sawreg.toml regulation --corner tt --at vref=0.95 --samples 0 --schematic``).
+   Fix: smaller StrongARM and latch devices saved 4.8 uA but cost 0.015 ns at ss_cold, where
+   the delay is closest to its row, so they were not kept.
+
 Power unit
 ----------
 
@@ -654,10 +758,7 @@ Preamplifier gain at the top of the reference range, slow and hot
    noise estimate there is 594 uV against 186 to 311 uV elsewhere.
    Cause: at 1.08 V in, an input common mode of 0.95 V leaves the pair's drains too little
    room above its tail, so the pair leaves saturation.
-   Fix: none yet. Every locked row is met there (undershoot 60.5 mV, mean output with mismatch
-   -9.7 to 9.5 mV, CI), but the offset sigma at ss_hot is the worst of the three corners. A
-   PMOS pair or a level shift ahead of the latch would keep the gain, and is the next change
-   to the comparator.
+   Fix: release 0.4's bleed sources (see "Resistor loads alone cap the preamplifier's gain").
 
 Model undershoot at the fast corner
    Symptom: at ff_cold with VREF 0.80 V the model's undershoot is 14.6 mV against the

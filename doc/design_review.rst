@@ -207,3 +207,135 @@ second pass worked the updated plan against the as-built netlists (V7 to V10).
        ``sawreg_top`` gives each EN line 15 fF. The step bench prints CKR and EN times at the
        step.
      - The comparator timing bench; ``step`` ckr_ns and en_ns at every corner.
+
+Review of releases 0.2 and 0.3
+------------------------------
+
+Releases 0.2 and 0.3 were read netlist by netlist and bench by bench, and their CI was run on a
+clean clone (W1 to W10). The plan for the next releases was then worked again (F1 to F5), and
+so was the work order of release 0.4 (G1 to G4). Release 0.4 holds the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - W1
+     - The drawn comparator was 50 to 60 % slower than its schematic (1.04 against 0.65 ns at
+       ss_hot), because it was one long row with every net on a track along the block.
+     - high
+     - A compact redraw, with the preamplifier as one matched group and the StrongARM cluster
+       beside it.
+     - ``sawreg_cmp.toml`` row cmp_drawn_delay (extracted over schematic CLK to UP, at most
+       1.15 at ss_hot, both printed by the ``cmp_match`` bench).
+   * - W2
+     - The register's setup slack at the slow corner was -0.022 ns, with UP's input delay taken
+       from a measured 2 mV figure.
+     - high
+     - UP is constrained at its flip gap budget (F2, G2).
+     - ``flow`` rows flow_setup and flow_setup_margin (at least +0.05 ns).
+   * - W3
+     - At ss_cold and at ff with slow passives the drawn comparator gave no decision within the
+       cycle at 2 mV.
+     - high
+     - Both crossings are corners of the comparator's own configuration.
+     - ``sawreg_cmp.toml`` row cmp_delay at ss_hot, ss_cold and ff_passives_wcs.
+   * - W4
+     - The offset sigma row had no value, because one ff_cold sample stopped with a time step
+       too small.
+     - medium
+     - The offset bench sets reltol 1e-4 before every transient of its search. No sample is
+       dropped or replaced.
+     - ``sawreg.toml`` rows cmp_offset_sigma and cmp_offset_sigma_top; the design note on the
+       failing sample, which runs to an answer with the fix.
+   * - W5
+     - The double-tail latch was not the specification's StrongARM, and its release devices
+       carried about 36 uA of crowbar current.
+     - medium
+     - StrongARM with equal inverters and an SR latch behind the preamplifier (F4, G1). No path
+       conducts from VIN to VSS but the preamplifier's.
+     - ``cmp_timing`` iq_ua (row cmp_current) and the design note on the comparator's current.
+   * - W6
+     - The regulator drew 125.5 to 135.5 uA at 0.1 mA and tt.
+     - medium
+     - A target of 110 uA.
+     - ``regulation`` row supply_current_target.
+   * - W7
+     - The datasheet's step curve was drawn from points 6 ns apart.
+     - low
+     - The plot refuses a table with points more than 0.25 ns apart and is drawn from a
+       full-resolution step run.
+     - ``tests/test_plot_datasheet.py`` (a thinned table fails).
+   * - W8
+     - The model agreed with the transistors within 14.12 % at ff_cold and VREF 0.80 V, close to
+       the 15 % limit, because the comparator's memory delayed the first decision after a step.
+     - medium
+     - The equalizers clear the preamplifier between decisions. The target is 10 %.
+     - ``model`` row model_agreement.
+   * - W9
+     - doc/crossings.rst predated the flow's delays in the bridges.
+     - low
+     - ``make crossings`` was run again on the new comparator.
+     - doc/crossings.rst, which names its commit.
+   * - W10
+     - ``make demo`` stopped on a clean clone, because nothing built the layouts it simulates.
+       ``make sim`` had the same gap.
+     - medium
+     - Both targets build the layouts and the register.
+     - CI runs ``make demo`` on a fresh clone with an empty HOME (G3).
+   * - F1
+     - At ss_hot with VREF 0.95 V the preamplifier's pair left saturation and its gain fell to
+       about 1.5.
+     - high
+     - PMOS bleed sources beside the rhigh loads keep the drop at 0.21 V with a gain of 5.2 and
+       the pair 63 mV above its saturation voltage.
+     - ``sawreg_cmp.toml`` row preamp_gain (at least 5 at ss_hot, VREF 0.9 and 0.95 V); the
+       offset, delay and flip rows at VREF 0.95 V.
+   * - F2
+     - The setup target took UP at a measured figure and 50 % duty.
+     - high
+     - The flow takes UP at the period less the flip gap budget plus 0.1 ns.
+     - ``sawreg.toml`` row cmp_gap_flip; the flow rows; ``step`` en_ns.
+   * - F3
+     - A fast run of the adaptive mode that ends at a rail stores a wrong step back.
+     - medium
+     - The adaptive mode is not built yet.
+     - Nothing yet: the adaptive mode is later work.
+   * - F4
+     - A NAND SR latch straight on the StrongARM's outputs loads them unequally and feeds back
+       into them.
+     - medium
+     - Each StrongARM output drives one inverter of the same size, and the NOR latch sits behind
+       them.
+     - ``cmp`` offset rows (hysteresis shows as offset).
+   * - F5
+     - Equalizers gated per side from the decision kick the two outputs unequally.
+     - medium
+     - Both equalizer gates come from one NOR of the two decision inverters.
+     - ``cmp`` offset rows; ``cmp_timing`` gap_flip_ns.
+   * - G1
+     - A NAND latch behind one inverter on each side would force UP high in every precharge.
+     - high
+     - A NOR latch behind the single inverters.
+     - ``cmp`` and ``cmp_timing`` rows; function_tt.
+   * - G2
+     - F2's 0.69 ns did not follow from its own figures.
+     - medium
+     - The budget is derived from the early-derated clock latency (0.309 ns) and rounded to
+       0.70 ns. The CKR bridge takes the early-derated latency.
+     - ``sawreg.toml`` row cmp_gap_flip and its comment; the flow rows.
+   * - G3
+     - A demo run after ``make all`` would pass with the W10 bug still there.
+     - medium
+     - CI clones the commit into a fresh folder and runs ``make demo`` there with an empty HOME.
+     - ``.ci/run``.
+   * - G4
+     - A load drop of 0.3 V saturates the pair but gives a gain of only 3.1 to 3.5.
+     - medium
+     - The requirement is a gain of at least 5 with the pair saturated, VDS less VDsat printed
+       beside it.
+     - ``sawreg_cmp.toml`` row preamp_gain; the design note's table of gain and VDS - VDsat.

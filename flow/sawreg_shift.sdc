@@ -12,13 +12,27 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # UP from the comparator
-# Figures of the cmp_timing bench on the extracted comparator, CI run of 2026-12-24. UP counts
-# from the CKR edge before it, so each delay is 2.0 ns less CLK to CKR plus CLK to UP. The
-# 0.5 mV flip gives no decision within the cycle at ss_hot, so -max takes the 2 mV figure there
-# (2.0 - 1.558 + 1.043). The flip at ff_cold comes 0.333 ns after CLK, later than the 2 mV
-# decision, so -min takes the 2 mV figure (2.0 - 1.23 + 0.312).
-set_input_delay -clock ckr -max 1.485 [get_ports up]
-set_input_delay -clock ckr -min 1.082 [get_ports up]
+# UP counts from the CKR edge before it, so each input delay is the period less the gap from
+# UP to the next CKR edge.
+#
+# -max holds the register to the comparator's flip gap budget of 0.70 ns, not to a measured
+# figure. CKR comes 0.1 ns earlier at 45 % duty than at the 50 % at which the budget is set, so
+# the delay is 2.0 - (0.70 - 0.1) = 1.40 ns. The budget is the flow's own UP to D with setup at
+# the slow corner (0.845 ns in the release 0.3 flow bench run) less the capture clock latency at
+# the early derate (0.342 x 0.95 / 1.05 = 0.309 ns), plus 0.1 ns for the duty and 0.05 ns of
+# margin, 0.686 ns, rounded up so that the flow's repair does not decide the row.
+#
+# -min takes UP's earliest change at the fast corner, the period less CLK to CKR plus the
+# earliest CLK to UP, both from cmp_timing at ff_cold on the extracted comparator of release 0.4
+# (signoff sim signoff/sawreg.toml cmp_timing --corner ff_cold): CKR 1.167 ns, UP 0.170 ns at
+# 2 mV, earlier than the 0.5 mV flip at 0.188 ns, so 2.0 - 1.167 + 0.170 = 1.003 ns.
+set sawreg_period 2.0
+set sawreg_gap_budget 0.70
+set sawreg_duty_shift 0.1
+set sawreg_ckr_ff_cold 1.167
+set sawreg_up_ff_cold 0.170
+set_input_delay -clock ckr -max [expr {$sawreg_period - ($sawreg_gap_budget - $sawreg_duty_shift)}] [get_ports up]
+set_input_delay -clock ckr -min [expr {$sawreg_period - $sawreg_ckr_ff_cold + $sawreg_up_ff_cold}] [get_ports up]
 
 # Asynchronous reset
 # RST_N only clears the two synchroniser stages, and its release reaches the register through

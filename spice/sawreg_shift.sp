@@ -19,18 +19,24 @@ XCCKR CKR VSS cparasitic c=8.00f
 * and their clock edge comes one tree insertion delay after CKR. Delaying UP by the first and
 * CKR by the second makes the simulated register take UP when the slow corner's flip-flops
 * would, so a late decision is a missed one here too. Both figures are the stock flow's on the
-* slow Liberty with its 5 % derate (flow bench): UP to D with setup 0.845 ns through the input
-* buffer, the select's buffer tree and sg13g2_mux2_1, and 0.342 ns of clock tree insertion.
+* slow Liberty with its 5 % derate, from the flow bench's run with UP constrained at its budget
+* (make flow, benches/flow.py, setup slack +0.063 ns): UP to D with setup 0.843 ns through the
+* input buffer, the select's buffer tree and sg13g2_mux2_1. The clock tree's 0.346 ns of
+* insertion is the late figure; a capture edge is timed at the early derate, as in the flow's
+* setup check, so CKR takes 0.346 x 0.95 / 1.05 = 0.313 ns.
 ARST [%vd(RST_N VSS)] [rst_n_d] sawreg_shift_reset
 .model sawreg_shift_reset adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 AUP [%vd(UP VSS)] [up_d] sawreg_shift_up
-.model sawreg_shift_up adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.845n fall_delay=0.845n
+.model sawreg_shift_up adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.843n fall_delay=0.843n
 ACKR [%vd(CKR VSS)] [ckr_d] sawreg_shift_clock
-.model sawreg_shift_clock adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.342n fall_delay=0.342n
+.model sawreg_shift_clock adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.313n fall_delay=0.313n
 
 * Register
 * The first node of each vector is its top bit, and the wrapper lists the state vector ahead
 * of EN, so the outputs run DIR, PHASE1, PHASE0, EN31 down to EN0.
+* The model's delay is the flip-flop's (Output pins below, 0.311 ns) plus the 0.033 ns by which
+* the late tree (0.346 ns) exceeds the CKR bridge's early one (0.313 ns), so that EN leaves CKR
+* when the flow's slow corner says (CKR to EN 0.734 ns at its worst EN).
 ACORE [rst_n_d up_d ckr_d]
 + [dir_d phase1_d phase0_d
 + en31_d en30_d en29_d en28_d en27_d en26_d en25_d en24_d
@@ -38,7 +44,7 @@ ACORE [rst_n_d up_d ckr_d]
 + en15_d en14_d en13_d en12_d en11_d en10_d en9_d en8_d
 + en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d]
 + sawreg_shift_core
-.model sawreg_shift_core d_cosim simulation="$ROOT/build/rtl/sawreg_shift_wrap.so" delay=0.311n
+.model sawreg_shift_core d_cosim simulation="$ROOT/build/rtl/sawreg_shift_wrap.so" delay=0.344n
 
 * Output pins
 * sg13g2_dfrbp_1 Q after CLK at 0.0966 ns CLK slew and 1 fF, the table's lightest load:

@@ -30,17 +30,28 @@ def write(path, columns, time, signals):
 
 # Regulation
 
-def regulation_case(offset_low=5e-3, offset_high=-8e-3, ripple=4e-3, iq=40e-6, collapse=False):
+def regulation_case(offset_low=5e-3, offset_high=-8e-3, ripple=4e-3, iq=40e-6, collapse=False, shaped=False):
     """Plateaus at 0.1, 1 and 1.5 mA; VOUT sits offset above VREF with a triangle ripple at 1 mA.
 
     With collapse, VOUT falls to 50 mV on the last plateau and the sink fades to half its programme.
+    With shaped, VOUT sits 30 mV off before each error window (the last 200 ns at 0.1 mA, the last
+    100 ns at 1.5 mA) and 2 mV above, then 2 mV below, its offset in the two halves of the window,
+    so that a window of half or twice the length reads another error.
     """
     time = grid(1.2e-6)
     vref = [0.9] * len(time)
     programme, load, vout, supply = [], [], [], []
+
+    def shape(t, offset, stop, length):
+        if not shaped:
+            return offset
+        if t < stop - length:
+            return offset + 30e-3
+        return offset + (2e-3 if t < stop - length / 2 else -2e-3)
+
     for t in time:
         if t < 350e-9:
-            current, level = 0.1e-3, offset_low
+            current, level = 0.1e-3, shape(t, offset_low, 350e-9, 200e-9)
         elif t < 400e-9:
             current, level = 0.1e-3 + 0.9e-3 * (t - 350e-9) / 50e-9, 0.0
         elif t < 700e-9:
@@ -49,7 +60,7 @@ def regulation_case(offset_low=5e-3, offset_high=-8e-3, ripple=4e-3, iq=40e-6, c
         elif t < 750e-9:
             current, level = 1e-3 + 0.5e-3 * (t - 700e-9) / 50e-9, 0.0
         else:
-            current, level = 1.5e-3, offset_high
+            current, level = 1.5e-3, shape(t, offset_high, time[-1], 100e-9)
         drawn = current
         if collapse and t >= 750e-9:
             level, drawn = -0.85, current / 2
@@ -66,6 +77,12 @@ def test_regulation_known_answer():
     assert errors == pytest.approx([5.0, -8.0], abs=0.01)
     assert figures(result)["ripple_mv"] == pytest.approx(4.0, abs=0.05)
     assert figures(result)["iq_ua"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_regulation_errors_over_the_last_200_and_100_ns():
+    result = measure.regulation(*regulation_case(shaped=True))
+    errors = [value for name, value in result if name == "err_mv"]
+    assert errors == pytest.approx([5.0, -8.0], abs=0.05)
 
 
 def test_regulation_offsets_in_both_orders():

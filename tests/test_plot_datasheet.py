@@ -12,14 +12,15 @@ import measure  # noqa: E402
 import plot_datasheet  # noqa: E402
 
 STEP = 1e-9
+FINE_STEP = 0.2e-9
 PICTURES = ["datasheet_step.png", "datasheet_mean_error.png", "datasheet_startup.png", "datasheet_rise.png"]
 
 
-def write(folder, bench, run, signals):
+def write(folder, bench, run, signals, step=STEP):
     path = folder / bench / run / f"{bench}.dat"
     path.parent.mkdir(parents=True)
     count = len(signals[0])
-    time = [index * STEP for index in range(count)]
+    time = [index * step for index in range(count)]
     lines = [" ".join(["time", *measure.COLUMNS[bench]])]
     lines += [" ".join(f"{value:.9e}" for value in row) for row in zip(time, *signals)]
     path.write_text("\n".join(lines) + "\n")
@@ -38,10 +39,11 @@ def regulation(reference, offset_low, offset_high):
 def spec(tmp_path):
     folder = tmp_path / "spec"
     for corner in plot_datasheet.CORNERS:
-        # Step at 100 ns, VOUT dips by 30 mV for 40 ns
-        programme = [0.2] * 100 + [0.8] * 300
-        vout = [0.95 - (0.03 if 100 <= index < 140 else 0.0) for index in range(400)]
-        write(folder, "step", f"{corner}_vref_0.95", [vout, [0.95] * 400, programme] + [[0.0] * 400] * 39)
+        # Step at 100 ns, VOUT dips by 30 mV for 40 ns, in points 0.2 ns apart
+        programme = [0.2] * 500 + [0.8] * 1500
+        vout = [0.95 - (0.03 if 500 <= index < 700 else 0.0) for index in range(2000)]
+        write(folder, "step", f"{corner}_vref_0.95", [vout, [0.95] * 2000, programme] + [[0.0] * 2000] * 39,
+              step=FINE_STEP)
         for reference in plot_datasheet.REFERENCES:
             value = float(reference)
             write(folder, "regulation", f"{corner}_vref_{reference}", regulation(value, 5e-3, -8e-3))
@@ -92,3 +94,11 @@ def test_garbled_table_fails(spec, tmp_path, capsys):
     path.write_text("\n".join(lines) + "\n")
     assert plot_datasheet.main(spec, tmp_path / "doc") == 1
     assert "startup.dat:21" in capsys.readouterr().err
+
+
+def test_thinned_step_table_fails(spec, tmp_path, capsys):
+    path = spec / "step" / "ss_hot_vref_0.95" / "step.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1] + lines[1::30]) + "\n")
+    assert plot_datasheet.main(spec, tmp_path / "doc") == 1
+    assert "ss_hot step table has points 6.00 ns apart" in capsys.readouterr().err

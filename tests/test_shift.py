@@ -35,8 +35,9 @@ STATES = {
     "release3": (1, 0, 1),
 }
 
-# The flow's 0.342 ns of clock tree insertion, then Liberty clock-to-output at 7 fF of 0.362 ns
-# rising and 0.336 ns falling; the flow gives 0.734 ns at its worst EN
+# The flow's 0.346 ns of clock tree insertion (0.313 ns early in the CKR bridge, the rest in the
+# model's delay), then Liberty clock-to-output at 7 fF of 0.362 ns rising and 0.336 ns falling;
+# the flow gives 0.734 ns at its worst EN
 DELAY_NS = {"ckr_to_en_rise_ns": (0.68, 0.74), "ckr_to_en_fall_ns": (0.66, 0.74)}
 
 LINE = re.compile(r"^(\w+) = (\S+)\s*$")
