@@ -9,8 +9,8 @@ clock edge. Two power units follow each decision within the cycle (the proportio
 path). Each of the 34 power units is an inverter driver, an sg13_lv PMOS switch and an rppd
 resistor. The regulator needs a 200 pF output capacitor, which is part of the IP.
 
-The comparator is a static preamplifier with a resistor load ahead of a double-tail latch. It
-runs untrimmed. The register is synthesisable SystemVerilog and goes through the kit's stock
+The comparator is a static preamplifier ahead of a StrongARM latch, whose decision an SR latch
+holds through precharge. It runs untrimmed. The register is synthesisable SystemVerilog and goes through the kit's stock
 OpenROAD flow on sg13g2_stdcell.
 
 Block diagram
@@ -19,8 +19,8 @@ Block diagram
 ::
 
                     +------------- sawreg_cmp (drawn) -------------+
-    VREF ---------->| 10 pF hold, preamplifier, double-tail latch |-- PEN -------------+
-    VOUT (sense) -->| clock buffer, CKR delay, PEN gate           |-- UP, CKR --> sawreg_shift
+    VREF ---------->| 10 pF hold, preamplifier, StrongARM latch,  |-- PEN -------------+
+    VOUT (sense) -->| SR latch, CKR delay, PEN gate               |-- UP, CKR --> sawreg_shift
     CLK ----------->|                                             |            (sg13g2_stdcell)
     RST_N --------->+---------------------------------------------+-- RST_N -->   | EN[31:0]
                                                                                   v    v PEN
@@ -113,8 +113,7 @@ The comparator's input noise is an estimate and is marked as one. ngspice has no
 analysis and its devices are silent in transient, so the model bench runs .noise on the
 preamplifier with the latch precharged and refers the output noise, integrated from 1 kHz to
 100 GHz, to the input through the preamplifier's DC gain. The latch's own noise, divided by that
-gain, is left out. At ss_hot with VREF at 0.95 V the preamplifier's gain falls to 1.5, which is
-why its noise estimate is highest there.
+gain, is left out. The preamplifier's gain is lowest at ss_hot with VREF at 0.95 V (5.2).
 
 Register
 --------

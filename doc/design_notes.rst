@@ -366,14 +366,25 @@ Slow rise of UP through the NOR latch
    CLK to UP at 2 mV fell from 0.571 to 0.487 ns at ss_hot.
 
 Flip not resolved with slow passives at the fast corner
-   Symptom: at ff_passives_wcs the 0.5 mV flip run gives no figure (schematic), while the 2 mV
-   step takes 0.18 ns.
+   Symptom: at ff_passives_wcs the 0.5 mV flip run gave no figure on the schematic, while the
+   2 mV step took 0.18 ns.
    Cause: with slow resistors and cold fast transistors the preamplifier's time constant is
    0.89 ns (scratch deck), so within the 0.85 ns between release and the next decision its
-   outputs cover only part of the way to the new input. The equalizers leave about a tenth of
-   the old difference, which is more than a 0.5 mV flip brings.
-   Fix: none in this release. The corner is a crossing outside CI, where ``make crossings``
-   runs the step bench on the whole regulator.
+   outputs cover only part of the way to the new input.
+   Fix: none needed on the drawn block. Extracted, the flip resolves there with a gap of 0.97 ns
+   to CKR (``make crossings``, doc/crossings.rst). The schematic's miss is recorded here because
+   it shows how little margin the preamplifier's settling has at that corner.
+
+Flip gap at ss_cold
+   Symptom: in ``make crossings`` the 0.5 mV flip leads CKR by 0.559 to 0.598 ns at ss_cold
+   against the 0.70 ns of cmp_gap_flip (extracted).
+   Cause: the StrongARM's input pair sits at the preamplifier's output common mode, which leaves
+   it little overdrive at -40 C, so the flip takes 0.79 to 0.83 ns. The CKR chain is an inverter
+   chain and slows less when cold.
+   Fix: none. Delay stages of 0.25 and 0.3 um moved CKR only 0.03 and 0.06 ns later at ss_cold,
+   against 0.05 and 0.09 ns at ss_hot (schematic). The register's path is timed on the 125 C
+   slow Liberty only, so the need at -40 C is not known. The case stands in
+   ``signoff/pending``, and the step bench meets its rows there.
 
 Offset samples stopping with a time step too small
    Symptom: in the release 0.3 CI run, sample 16 of the offset bench at ff_cold stopped with

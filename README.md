@@ -9,14 +9,16 @@ register in SystemVerilog moves one unit when three decisions in a row agree (th
 All 34 power units are one cell: an inverter driver, an sg13_lv PMOS switch and an rppd resistor
 in series. A 200 pF cap_cmim capacitor holds the output between clocks.
 
-The comparator is a resistor-loaded static preamplifier ahead of a
-double-tail latch (a clocked preamplifier with its own tail, then the latch). The static stage
-divides the offset of everything behind it and keeps the latch's kickback off VREF and VOUT, so
-the comparator runs untrimmed. The preamplifier's DC gain is 5.4 to 6.5 at tt and 1.5 to 8.3 over
-the corners and the reference range (the model bench's .noise runs in the CI run named under
-Results, extracted comparator).
+The comparator is a static NMOS preamplifier ahead of a StrongARM latch. Each StrongARM output
+drives one inverter of the same size, and a NOR SR latch behind the two inverters holds UP
+through precharge. The preamplifier divides the offset of everything behind it and keeps the
+latch's kickback off VREF and VOUT, so the comparator runs untrimmed. Its loads are rhigh
+resistors with PMOS bleed sources beside them, which keep the gain at 5.2 with the pair
+saturated at 1.08 V in, 85 C and VREF 0.95 V (``preamp`` bench, extracted). Two equalizers join
+its outputs from each decision until the latch has precharged, so no decision remembers the
+last one.
 
-This is release 0.3. The comparator and the power array are drawn, each by a short klayout.db
+This is release 0.4. The comparator and the power array are drawn, each by a short klayout.db
 script under `layout/`, and every whole-circuit run simulates both as extracted by the kit's
 flow (capacitance only). The output capacitor stays schematic, and the register runs in ngspice
 through d_cosim on a Verilator build. The register has its own self-checking testbench and an
@@ -26,8 +28,8 @@ transistors' load step. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
                  +---------------- sawreg_cmp (drawn) ---------------+
- VREF ---------->| 10 pF hold -> static preamplifier -> double tail |-- PEN ---------------+
- VOUT (sense) -->| -> latch, clock buffer, CKR delay, PEN gate       |-- UP, CKR --> sawreg_shift
+ VREF ---------->| 10 pF hold -> static preamplifier -> StrongARM   |-- PEN ---------------+
+ VOUT (sense) -->| -> SR latch, CKR delay, PEN gate                  |-- UP, CKR --> sawreg_shift
  CLK ----------->|                                                   |             (SystemVerilog,
  RST_N --------->+---------------------------------------------------+-- RST_N -->  d_cosim)
                                                                                     | EN[31:0]
