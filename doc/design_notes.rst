@@ -491,6 +491,11 @@ UP's setup in the stock flow
    carries the flow's 0.845 ns, so the whole-circuit runs see a decision that comes too late
    as a missed one.
 
+   Release 0.4 closes it from the comparator's side. UP's input delay is the period less the
+   flip gap budget plus 0.1 ns for 45 % duty (1.40 ns), and the flow bench then gives
+   +0.063 ns of setup slack at the slow corner and +0.122 ns of hold slack with no change to
+   the flow's settings (``make flow``).
+
 Benches
 -------
 
@@ -749,6 +754,62 @@ Equalizer gates that kick one side
    Fix: both drains are on ``amp_vout``. Whichever side won, the same output is kicked, which
    is a fixed offset that the trip point absorbs rather than a memory. The equalizers left with
    the resized comparator (see "Current, delay and offset of the drawn comparator").
+
+Latch drawn with one channel too slow
+   Symptom: the first layout of the release 0.4 comparator, in the style of release 0.3, gave
+   CLK to UP of 0.729 and 0.720 ns at ss_hot (VREF 0.90 and 0.95 V) against 0.456 and 0.463 ns
+   on the schematic, and no flip figure (``signoff sim signoff/sawreg_cmp.toml cmp_timing
+   --corner ss_hot``, extracted).
+   Cause: every terminal dropped to a track in the middle of a ten-track channel, so sa_vout and
+   sa_vref carried 9.8 and 10.1 fF with 2.8 fF between them.
+   Fix: each latch NMOS stands under its PMOS partner across a 1.25 um gap, a shared gate is a
+   poly strip and a shared drain a Metal1 strip, and the few tracks lie over each row at 0.5 um
+   pitch. CLK to UP became 0.524 ns.
+
+Inverter outputs beside the latch nodes
+   Symptom: with high_vout and high_vref on the track between the two latch-node tracks, the
+   latch nodes carried 1.4 to 1.6 fF to them and CLK to UP was 0.526 ns. On copies of the
+   extracted netlist with one group's wire capacitors removed, the latch nodes gave 0.423 ns,
+   the inverter outputs 0.462 ns and up_n 0.480 ns.
+   Cause: each inverter output switches against its own input right beside it.
+   Fix: the inverter outputs take the first NMOS-side track and the track between the latch
+   nodes stays empty. The inverter outputs fell to 3.7 fF and CLK to UP to 0.503 ns.
+
+Preamplifier outputs of unequal length
+   Symptom: with each preamplifier output on one track, amp_vref carried 13.3 fF against
+   9.7 fF on amp_vout.
+   Cause: the upper track lay beside amp_tail and the lower one's drops crossed it.
+   Fix: both outputs change track at the axis, which gives 9.34 and 9.22 fF. A VIN shield
+   between them cut their coupling from 2.2 to 1.0 fF but raised each to 11.7 fF, so it was
+   left out.
+
+Metal2 stubs at joined terminals
+   Symptom: M2.d at 33 places in the first compact layout.
+   Cause: every terminal got a Via1 and a small Metal2 pad, also those joined across the gap.
+   Fix: Via1 and Metal2 are drawn only where a drop or riser leaves.
+
+Bias resistor off the grid and into the supply strap
+   Symptom: off-grid errors on 16 layers at the bias resistor, then V1.a and V1.b near it and
+   LVS reporting VIN and VSS shorted.
+   Cause: centring the folded rhigh put its origin off the 5 nm grid, and the block's left edge
+   was taken without the resistor's stepped end, so the VSS strap ran through its VIN riser.
+   Fix: resistor placements are rounded to the grid and the left edge counts every resistor.
+
+Preamplifier gain low on the drawn block
+   Symptom: preamp_gain 4.898 at ss_hot and VREF 0.95 V extracted, against 5.187 on the
+   schematic.
+   Cause: the tail halves were folded to the pair's 4 um row height, 3.33 um fingers against
+   the schematic's 5 um.
+   Fix: the tail halves keep the schematic's fingers, and the gain is 5.187 extracted.
+
+Compact comparator of release 0.4
+   The drawn block is 121.5 by 92.7 um, most of it the 10 pF hold. The extracted wire
+   capacitance (``signoff extract signoff/sawreg_cmp.toml``) is 9.34 and 9.22 fF on amp_vout
+   and amp_vref (2.17 fF between them), 4.97 and 4.89 fF on sa_vout and sa_vref, 2.77 fF on
+   each inner node, 3.72 and 3.58 fF on high_vout and high_vref, 7.27 fF on up_n and 9.56 fF on
+   UP (3.45 fF of it to CLK). The equalizer gate couples 0.27 fF to each preamplifier output.
+   Extracted CLK to UP at ss_hot is 0.493 ns at both ends of VREF, 6.6 to 8.1 % over the
+   schematic (``cmp_match`` bench), and the flip 0.592 ns, 7.4 to 9.3 % over it.
 
 Reference tables that the loop equations do not reproduce
    Symptom: of the known-answer cases typed in from the modelling reference's tables, only the
