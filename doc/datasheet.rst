@@ -81,28 +81,31 @@ corners are tt (1.20 V, 25 C), ss_hot (1.08 V, 85 C, worst-case resistors) and f
 -40 C, best-case resistors), both extremes with the low capacitor corner. The minimum and
 maximum are over the corners and both ends of VREF. Where a row has mismatch samples, their
 spread is given separately. "CI" is the sign-off run of ``.ci/run`` on a clean clone at commit
-f21c777, whose ``model`` and ``flow`` benches are named as such.
+58a0c47, whose ``model`` and ``flow`` benches are named as such.
 
 =======================================================  =======  =======  =======  ======  ========================
 Characteristic                                           Min      Typ      Max      Unit    Source
 =======================================================  =======  =======  =======  ======  ========================
-Mean output minus VREF, 0.1 and 1.5 mA                   -0.44    1.40     1.53     mV      CI, extracted core
-Same with mismatch, 5 samples a corner                   -9.82             9.84     mV      CI, extracted core
-Ripple peak-to-peak at 1 mA                              2.29     7.12     7.12     mV      CI, extracted core
-Undershoot, 0.2 to 0.8 mA step, 1 ns edges               17.3     31.2     53.8     mV      CI, extracted core
-Settling to 10 mV after that step                        17.5     83.3     83.3     ns      CI, extracted core
-Rise time, VREF 0.90 to 0.95 V at 0.3 mA                 20.4     26.1     42.0     ns      CI, extracted core
+Mean output minus VREF, 0.1 and 1.5 mA                   0.14     0.98     1.86     mV      CI, extracted core
+Same with mismatch, 5 samples a corner                   -1.17             4.23     mV      CI, extracted core
+Ripple peak-to-peak at 1 mA                              2.00     4.74     11.15    mV      CI, extracted core
+Undershoot, 0.2 to 0.8 mA step, 1 ns edges               9.1      27.8     64.2     mV      CI, extracted core
+Settling to 10 mV after that step                        0        69.9     89.7     ns      CI, extracted core
+Rise time, VREF 0.90 to 0.95 V at 0.3 mA                 20.1     29.8     42.2     ns      CI, extracted core
 Start-up from reset release to within 30 mV              303      534      561      ns      CI, extracted core
 Start-up peak above VREF                                 90       227      279      mV      CI, extracted core
-Supply current beyond the load at 0.1 mA (tt)                     125.5    135.5    uA      CI, extracted core
-Comparator and clock current (tt)                                 146              uA      CI, extracted comparator
+Supply current beyond the load at 0.1 mA (tt)                     124.6    126.7    uA      CI, extracted core
+Comparator and clock current (tt)                                 142              uA      CI, extracted comparator
 Current of the weakest unit at VOUT 0.95 V               52.4     118      205      uA      CI, extracted array
 Off current of all 34 units                              0.90              3.55     nA      CI, extracted array
-Comparator offset, nominal                               0.18              1.11     mV      CI, extracted comparator
-CLK to UP at 2 mV overdrive                              0.31     0.53     1.04     ns      CI, extracted comparator
-CLK to CKR                                               1.23     1.36     1.56     ns      CI, extracted comparator
-Comparator input noise, preamplifier                     186      259      594      uV rms  CI model bench, estimate
-Model undershoot against the transistors                 0.20              14.1     %       CI model bench
+Comparator offset, nominal                               0.35              0.47     mV      CI, extracted comparator
+Comparator offset sigma, 20 samples, VREF 0.9 V          1.92     2.56     3.54     mV      CI, extracted comparator
+CLK to UP at 2 mV overdrive                              0.17     0.27     0.49     ns      CI, extracted comparator
+UP at a 0.5 mV flip to CKR                               0.81     0.95     0.98     ns      CI, extracted comparator
+CLK to CKR                                               1.17     1.26     1.41     ns      CI, extracted comparator
+Preamplifier DC gain                                     5.19     6.58     8.68             CI model bench, extracted
+Comparator input noise, preamplifier                     173      228      290      uV rms  CI model bench, estimate
+Model undershoot against the transistors                 0.56              3.01     %       CI model bench
 =======================================================  =======  =======  =======  ======  ========================
 
 The typical column is tt at the VREF end that the row's worst case falls on. Supply current is a
@@ -119,28 +122,27 @@ Register
 --------
 
 The register is placed and routed by the kit's stock OpenROAD flow on sg13g2_stdcell (the
-``flow`` bench of the CI run). Timing is with a 5 %
-derate, each Liberty corner in its own session, UP constrained at the extracted comparator's
-arrival at ss_hot.
+``flow`` bench of the CI run). Timing is with a 5 % derate, each Liberty corner in its own
+session. UP is constrained at the comparator's flip gap budget rather than at a measured
+figure: its input delay is the 2 ns period less the 0.70 ns budget plus 0.1 ns for 45 % duty.
 
 =================================================  ==========  ======  =====================
 Figure                                             Value       Unit    Corner
 =================================================  ==========  ======  =====================
 Routing and antenna violations                     0                   after detailed routing
-Worst setup slack (UP to D)                        -0.022      ns      slow
+Worst setup slack (UP to D)                        0.063       ns      slow
 Worst hold slack                                   0.122       ns      fast
-Clock insertion, CKR to the flip-flops             0.342       ns      slow
-UP to D with setup                                 0.845       ns      slow
-CKR to EN                                          0.289       ns      fast, earliest
+Clock insertion, CKR to the flip-flops             0.346       ns      slow
+UP to D with setup                                 0.843       ns      slow
+CKR to EN                                          0.288       ns      fast, earliest
 CKR to EN                                          0.734       ns      slow, latest
-Power, UP toggling on half the cycles              2.32        mW      typical
+Power, UP toggling on half the cycles              2.31        mW      typical
 =================================================  ==========  ======  =====================
 
 The register's power is reported, not bound, and is not part of the supply current above. Most
-of it is the clock pins of the 37 flip-flops and the clock tree at 500 MHz. The setup slack is
-the one unmet flow figure: UP from the drawn comparator comes 22 ps too late for the slowest
-select path, so at ss_hot a decision made at small overdrive is taken one cycle later. The
-whole-circuit runs model this through the d_cosim bridge, which delays UP by the flow's 0.845 ns.
+of it is the clock pins of the 37 flip-flops and the clock tree at 500 MHz. EN moves 2.15 ns
+after CLK at ss_hot on a stepping cycle (``step`` bench), after the next CLK edge, which the
+loop model allows up to 2.6 ns.
 
 Curves
 ------
@@ -169,20 +171,12 @@ Comparator layout                       Power array layout
 Unmet figures
 -------------
 
-Every locked row of the regulator is met at every corner. One locked row of the register is
-missed, its setup slack from UP at the slow corner (-0.022 ns, see Register). The comparator
-misses four of its own design budgets. These stand in the project's pending list with their
-best figures and the attempts made:
+Every locked row is met at every corner, and so is every design budget of the comparator but
+its current. One case beyond CI stands in the project's pending list. At ss_cold, a crossing
+outside CI, a flip at 0.5 mV leads CKR by 0.56 to 0.60 ns against the 0.70 ns budget, which is
+set from the register's path on the 125 C Liberty (``make crossings``). The whole-circuit step
+run meets its rows there.
 
-* Offset sigma over 20 mismatch samples is 4.02 mV at tt, 4.97 mV at ss_hot and 3.17 mV at
-  ff_cold (schematic design runs) against 4 mV. In CI one ff_cold sample of the offset bench
-  stops on a time step too small, so the row has no CI value.
-* CLK to UP at 2 mV overdrive is 1.04 ns at ss_hot against 0.70 ns (CI, extracted).
-* A flip at 0.5 mV overdrive is not resolved within the cycle at tt and ss_hot, so the gap from
-  UP to CKR has no value there. The register then acts on the previous decision at worst, which
-  the step and regulation rows include.
-* At the crossings outside CI (slow and cold, and fast with slow passives) the 2 mV step run gives
-  no decision within the cycle. The whole-circuit step run meets its rows at every crossing.
-
-The ripple stretch target of 6 mV is missed at tt (7.25 mV), and the 80 uA stretch target of
-supply current is missed (135.5 uA).
+The ripple at ff_cold and VREF 0.80 V is 11.15 mV against the 12 mV row, and the 6 mV stretch
+target is missed there. The supply current is 126.7 uA against the 110 uA design target and the
+80 uA stretch target.

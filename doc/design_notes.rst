@@ -407,7 +407,31 @@ Current of the comparator
    cycles, and the whole regulator draws 114.2 uA at tt and VREF 0.95 V (``signoff sim
    signoff/sawreg.toml regulation --corner tt --at vref=0.95 --samples 0 --schematic``).
    Fix: smaller StrongARM and latch devices saved 4.8 uA but cost 0.015 ns at ss_cold, where
-   the delay is closest to its row, so they were not kept.
+   the delay is closest to its row, so they were not kept. Extracted, the block draws 142.1 uA
+   in ``cmp_timing`` and the regulator 124.6 to 126.7 uA at tt (CI run at 58a0c47), against
+   125.5 to 135.5 uA in release 0.3. The 110 uA design target is missed, and the preamplifier's
+   33 uA is the largest share left.
+
+Ripple at ff_cold close to its row
+   Symptom: with the release 0.4 comparator and the shorter regulation deck the ripple at
+   ff_cold and VREF 0.80 V is 11.15 mV against the 12 mV row (CI run at 58a0c47), where release
+   0.3 gave at most 7.1 mV at any corner.
+   Cause: at ff_cold the loop has two steady patterns at 1 mA, about 7 and about 10 mV peak to
+   peak, and which one the window sees depends on the run's history. The shorter deck starts its
+   window 20 ns after the ramp to 1 mA, and in the mismatch samples at ff_cold it read 7.9 to
+   10.8 mV where the longer deck read about 7 mV after the pattern had decayed (regulation design
+   runs, extracted).
+   Fix: none. The row is met, and a window that waited for the lower pattern would hide the
+   upper one.
+
+Step curve drawn in straight segments
+   Symptom: the datasheet's step curve looked like straight segments a few ns long, which was
+   taken for a table thinned to points 6 ns apart.
+   Cause: the table holds every time point, at most 50 ps apart (``step`` tables of the CI run
+   at 58a0c47). VOUT on 180 pF rises and falls linearly while the current into it is constant,
+   and the current changes only when the pair or the register switches.
+   Fix: the plot refuses a table with points more than 0.25 ns apart, so a thinned table can
+   never be drawn as the curve.
 
 Power unit
 ----------

@@ -262,19 +262,22 @@ so was the work order of release 0.4 (G1 to G4). Release 0.4 holds the fixes.
    * - W6
      - The regulator drew 125.5 to 135.5 uA at 0.1 mA and tt.
      - medium
-     - A target of 110 uA.
-     - ``regulation`` row supply_current_target.
+     - A target of 110 uA. The StrongARM removed the crowbar, but the regulator still draws
+       124.6 to 126.7 uA (CI run at 58a0c47, extracted), so the target is missed.
+     - ``regulation`` row supply_current_target (a stretch row, printed).
    * - W7
      - The datasheet's step curve was drawn from points 6 ns apart.
      - low
-     - The plot refuses a table with points more than 0.25 ns apart and is drawn from a
-       full-resolution step run.
+     - The step tables hold every time point, at most 50 ps apart, and the segments are VOUT's
+       own linear slopes between switching events (design note). The plot now refuses a table
+       with points more than 0.25 ns apart.
      - ``tests/test_plot_datasheet.py`` (a thinned table fails).
    * - W8
      - The model agreed with the transistors within 14.12 % at ff_cold and VREF 0.80 V, close to
        the 15 % limit, because the comparator's memory delayed the first decision after a step.
      - medium
-     - The equalizers clear the preamplifier between decisions. The target is 10 %.
+     - The equalizers clear the preamplifier between decisions. The target is 10 %, and CI at
+       58a0c47 gives 0.56 to 3.01 %.
      - ``model`` row model_agreement.
    * - W9
      - doc/crossings.rst predated the flow's delays in the bridges.

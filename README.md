@@ -56,67 +56,74 @@ transistors' load step. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The figures come from the `signoff run` of `.ci/run` on a clean clone at commit f21c777 on
+The figures come from the `signoff run` of `.ci/run` on a clean clone at commit 58a0c47 on
 2026-12-24 (the table is that run's `spec/table.md`). In every run the comparator and the power
 array are extracted from their layouts (capacitance only) and the output capacitor is
 schematic, which is why the sign-off labels each row "on the schematic". Corners: tt is 1.20 V
 and 25 C, ss_hot is 1.08 V, 85 C and the kit's worst-case resistors, ff_cold is 1.32 V, -40 C and
 best-case resistors, both extremes with the low capacitor corner. The mean-output row runs five
-fixed-seed mismatch samples a corner. The model row compares the loop model, started from the
-state of its own transistor step run, with that run's undershoot. The register's rows come from
-its Verilator and Icarus benches and the stock flow. The rows after the flow's are the blocks'
-own design targets.
+fixed-seed mismatch samples a corner and the offset sigma rows twenty. The model row compares
+the loop model, started from the state of its own transistor step run, with that run's
+undershoot. The register's rows come from its Verilator and Icarus benches and the stock flow.
+The rows after the flow's are the blocks' own design targets.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Current of the weakest power unit, output held at 0.95 V (1/32 of 1.5 mA) | at least 46.875 | 52.42 | uA | ss_hot vout=0.95 | 52.42 | 204.7 | met on the schematic |
-| Mean output minus reference at 0.1 and 1.5 mA, typical corner | at least -20, at most 20 | 1.404 | mV | tt vref=0.8 | -0.2712 | 1.404 | met on the schematic |
-| Mean output minus reference at 0.1 and 1.5 mA, every corner | at least -20, at most 20 | 1.534 | mV | ff_cold vref=0.8 | -0.4405 | 1.534 | met on the schematic |
-| Mean output minus reference at 0.1 and 1.5 mA, every corner with mismatch, untrimmed | at least -20, at most 20 | 9.842 | mV | ss_hot vref=0.95 sample 5 | -9.823 | 9.842 | met on the schematic |
-| Steady ripple peak-to-peak at 1 mA | at most 12 | 7.115 | mV | tt vref=0.8 | 2.286 | 7.115 | met on the schematic |
-| Steady ripple peak-to-peak at 1 mA (stretch) | at most 6 | 7.115 | mV | tt vref=0.8 | 2.286 | 7.115 | missed on the schematic (stretch) |
-| Supply current beyond the load at 0.1 mA, 500 MHz | at most 150 | 135.5 | uA | tt vref=0.95 | 125.5 | 135.5 | met on the schematic |
-| Supply current beyond the load at 0.1 mA, 500 MHz (stretch) | at most 80 | 135.5 | uA | tt vref=0.95 | 125.5 | 135.5 | missed on the schematic (stretch) |
-| Undershoot for a 0.2 to 0.8 mA load step with 1 ns edges | at most 90 | 53.82 | mV | ss_hot vref=0.95 | 17.25 | 53.82 | met on the schematic |
-| Settling to within 10 mV of the final mean after that step | at most 150 | 83.29 | ns | tt vref=0.8 | 17.47 | 83.29 | met on the schematic |
-| Rise time for a reference step from 0.90 to 0.95 V at 0.3 mA | at most 100 | 41.96 | ns | ss_hot | 20.4 | 41.96 | met on the schematic |
-| From reset release until the output stays within 30 mV of the reference, at 0.1 mA | at most 2000 | 561.2 | ns | ff_cold vref=0.8 | 303.3 | 561.2 | met on the schematic |
-| Model undershoot against the transistors' for the load step, same corner | at most 15 | 14.12 | % | ff_cold vref=0.8 | 0.2024 | 14.12 | met on the schematic |
+| Mean output minus reference at 0.1 and 1.5 mA, typical corner | at least -20, at most 20 | 0.9819 | mV | tt vref=0.8 | 0.3331 | 0.9819 | met on the schematic |
+| Mean output minus reference at 0.1 and 1.5 mA, every corner | at least -20, at most 20 | 1.861 | mV | ff_cold vref=0.8 | 0.1405 | 1.861 | met on the schematic |
+| Mean output minus reference at 0.1 and 1.5 mA, every corner with mismatch, untrimmed | at least -20, at most 20 | 4.234 | mV | ss_hot vref=0.8 sample 4 | -1.173 | 4.234 | met on the schematic |
+| Steady ripple peak-to-peak at 1 mA | at most 12 | 11.15 | mV | ff_cold vref=0.8 | 2.003 | 11.15 | met on the schematic |
+| Steady ripple peak-to-peak at 1 mA (stretch) | at most 6 | 11.15 | mV | ff_cold vref=0.8 | 2.003 | 11.15 | missed on the schematic (stretch) |
+| Supply current beyond the load at 0.1 mA, 500 MHz | at most 150 | 126.7 | uA | tt vref=0.8 | 124.6 | 126.7 | met on the schematic |
+| Supply current beyond the load at 0.1 mA, 500 MHz (stretch) | at most 80 | 126.7 | uA | tt vref=0.8 | 124.6 | 126.7 | missed on the schematic (stretch) |
+| Undershoot for a 0.2 to 0.8 mA load step with 1 ns edges | at most 90 | 64.19 | mV | ss_hot vref=0.95 | 9.104 | 64.19 | met on the schematic |
+| Settling to within 10 mV of the final mean after that step | at most 150 | 89.74 | ns | ss_hot vref=0.95 | 0 | 89.74 | met on the schematic |
+| Rise time for a reference step from 0.90 to 0.95 V at 0.3 mA | at most 100 | 42.21 | ns | ss_hot | 20.14 | 42.21 | met on the schematic |
+| From reset release until the output stays within 30 mV of the reference, at 0.1 mA | at most 2000 | 561.3 | ns | ff_cold vref=0.8 | 303.2 | 561.3 | met on the schematic |
+| Model undershoot against the transistors' for the load step, same corner | at most 15 | 3.013 | % | ff_cold vref=0.8 | 0.5617 | 3.013 | met on the schematic |
 | Failures of the shift register's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and antenna violations of the register's flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast corners, 5 % derate | at least 0 | -0.022 | ns | tt | -0.022 | -0.022 | missed |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 | 0.0633 | ns | tt | 0.0633 | 0.0633 | met |
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.122 | ns | tt | 0.122 | 0.122 | met |
 | Weakest unit at ff_cold with the output at 0.80 V (5.3 to 5.9 times the slow, hot minimum) | at least 273, at most 306 | 287 | uA | ff_cold vout=0.8 | 287 | 287 | met on the schematic (stretch) |
 | Off current of all 34 units (10 nA a unit) | at most 340 | 3.545 | nA | ss_hot | 0.9027 | 3.545 | met on the schematic (stretch) |
 | Gate edge of a unit's driver, 10 to 90 % | at most 100 | 58.53 | ps | ss_hot | 39.14 | 58.53 | met on the schematic (stretch) |
-| CLK to UP at 2 mV overdrive | at most 0.35 | 1.043 | ns | ss_hot | 0.3121 | 1.043 | missed on the schematic (stretch) |
-| CLK to the proportional pair's gates | at most 0.5 | 1.165 | ns | ss_hot | 0.3609 | 1.165 | missed on the schematic (stretch) |
-| Offset with the reference through 1 kOhm and the hold capacitor | at least -3, at most 3 | 1.113 | mV | ss_hot | 0.1757 | 1.113 | met on the schematic (stretch) |
-| CLK to the register's clock CKR | at least 1.1, at most 1.45 | 1.558 | ns | ss_hot | 1.23 | 1.558 | missed on the schematic (stretch) |
-| Offset sigma of the comparator, untrimmed, 20 mismatch samples a corner | at most 4 |  | mV |  |  |  | not measured |
-| CLK to UP at 2 mV overdrive, slow corner budget | at most 0.7 | 1.043 | ns | ss_hot | 1.043 | 1.043 | missed on the schematic |
-| UP at a 0.5 mV flip to CKR, against the register's path and setup at 45 % duty | at least 0.6 |  | ns |  |  |  | not measured |
-| Comparator and clock current at 500 MHz | at most 50 | 146.1 | uA | tt | 146.1 | 146.1 | missed on the schematic (stretch) |
+| CLK to UP at 2 mV overdrive | at most 0.35 | 0.4926 | ns | ss_hot | 0.1696 | 0.4926 | missed on the schematic (stretch) |
+| CLK to the proportional pair's gates | at most 0.5 | 0.8886 | ns | ss_hot | 0.3341 | 0.8886 | missed on the schematic (stretch) |
+| Offset with the reference through 1 kOhm and the hold capacitor | at least -3, at most 3 | 0.469 | mV | ss_hot | 0.3514 | 0.469 | met on the schematic (stretch) |
+| CLK to the register's clock CKR | at least 1.1, at most 1.45 | 1.405 | ns | ss_hot | 1.167 | 1.405 | met on the schematic (stretch) |
+| Offset sigma of the comparator, untrimmed, 20 mismatch samples a corner | at most 4 | 3.5373 | mV | ss_hot vref=0.9, sigma of 20 samples | 1.9232 | 3.5373 | met on the schematic |
+| Offset sigma of the comparator at VREF 0.95 V, slow and hot, 20 mismatch samples | at most 4 | 3.5384 | mV | ss_hot vref=0.95, sigma of 20 samples | 3.5384 | 3.5384 | met on the schematic |
+| CLK to UP at 2 mV overdrive, slow corner budget | at most 0.7 | 0.4933 | ns | ss_hot vref=0.95 | 0.4926 | 0.4933 | met on the schematic |
+| UP at a 0.5 mV flip to CKR, against the register's path and setup at 45 % duty | at least 0.7 | 0.8131 | ns | ss_hot vref=0.9 | 0.8131 | 0.9793 | met on the schematic |
+| Comparator and clock current at 500 MHz | at most 50 | 142.1 | uA | tt | 142.1 | 142.1 | missed on the schematic (stretch) |
+| Supply current beyond the load at 0.1 mA, 500 MHz, design target | at most 110 | 126.7 | uA | tt vref=0.8 | 124.6 | 126.7 | missed on the schematic (stretch) |
+| Worst setup slack at the slow corner, with UP at its budget | at least 0.05 | 0.0633 | ns | tt | 0.0633 | 0.0633 | met |
 
-Every locked row of the regulator is met at every corner on the extracted core, the mean output
-with mismatch included (-9.8 to 9.8 mV), and the model agrees with the transistors within 14.1 %
-(ff_cold, VREF 0.80 V) and 0.6 % elsewhere. The register passes its own bench (149,220 checks
-at 1 to 4 decisions a step), has no unknown output after reset, and routes with no violation and
-positive hold slack. Its setup slack from UP misses by 22 ps at the slow corner, because the
-drawn comparator's UP comes 1.04 ns after CLK at ss_hot against its 0.70 ns budget. That row and
-the comparator's own missed budgets (delay, the 0.5 mV flip, and the offset sigma, where one
-ff_cold sample stops with a time step too small) stand in `signoff/pending`, with their attempts
-in doc/design_notes.rst. The register draws 2.3 mW at the typical corner (flow, reported and
-not bound). The power array and the comparator pass the kit's DRC and LVS in their own
-configurations, and the rule script finds no LU.b or wide-line spacing violation in either.
+The comparator's own configuration (`signoff/sawreg_cmp.toml`, the drawn block alone) passes the
+kit's DRC and LVS and meets its rows in the same run: CLK to UP at most 0.607 ns at ss_hot,
+ss_cold and ff_passives_wcs against 0.70 ns, the extracted CLK to UP 1.066 to 1.081 times the
+schematic's at ss_hot against 1.15, and a preamplifier gain of 5.19 to 5.24 at ss_hot against 5.
+Its result is SIGNOFF PASS, and so is the power array's.
+
+Every locked row is met at every corner on the extracted core, and so is every budget of the
+comparator but its current. The model agrees with the transistors within 3.0 % (ff_cold, VREF
+0.80 V), and the register's setup slack at the slow corner is +0.063 ns with UP at its budget.
+The ripple at ff_cold and VREF 0.80 V is 11.15 mV against 12 mV. The regulator draws 124.6 to
+126.7 uA at tt beyond the load, against a design target of 110 uA (stretch rows, unmet). The
+register draws 2.31 mW at the typical corner (flow, reported and not bound). One case stands in
+`signoff/pending`: at ss_cold, a crossing outside CI, the 0.5 mV flip leads CKR by 0.56 to
+0.60 ns against 0.70 ns (`make crossings`, doc/crossings.rst).
 
 The planted faults are caught: the narrow unit resistor fails unit_current (and moves the model
 bench's I_PMOS from 52.4 to 41.9 uA at ss_hot, in a design run of the model bench on a copy
-with the fault applied, extracted array), the swapped preamplifier inputs fail
-function_tt, the missing VOUT via fails the array's LVS, and a register whose run ignores a turn
-of the decision fails rtl_bench. Both circuit faults change the layout script as well as the
-netlist, because the runs simulate the layouts.
+with the fault applied, extracted array), the swapped preamplifier inputs make the
+preamplifier's gain negative and fail preamp_gain in the comparator's configuration, the
+missing VOUT via fails the array's LVS, and a register whose run ignores a turn of the decision
+fails rtl_bench. Both circuit faults change the layout script as well as the netlist, because
+the runs simulate the layouts.
 
 ## Getting started
 
@@ -150,28 +157,27 @@ line of SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Simulation time
 
-The last CI run on a clean clone (commit f21c777, 2026-12-24) took 32 minutes 45 seconds on 8
-cores, of which the whole circuit's sign-off took 1912 s (1734 s of rows and 176 s of planted
-faults), and the drawn blocks' configurations ran beside it in under half a minute each. Each
-run is one ngspice process on one thread, with `method=gear reltol=1e-3` and the KLU solver.
-With the extracted comparator and array the whole circuit costs about 210 to 230 core-seconds a
-simulated microsecond. The table is printed by `benches/bench_times.py` at the end of every CI
-run (wall time of each run while several ran at once). The command benches are not in it: the
-six model bench runs took 142 to 178 s each (943 s in all, of which the transistor step took 102
-to 135 s a run and the model itself under 0.1 s), the flow 155 s on two cores, and the
-register's two benches 6 s together. The run is just over the 30 minute aim: the 36 regulation
-runs, 30 of them mismatch samples of the locked mean-output row, take 57 % of the core
-time, and the six start-up runs of 2.2 us set the longest path.
+The last CI run on a clean clone (commit 58a0c47, 2026-12-24) took 24 minutes 11 seconds on 8
+cores, of which the whole circuit's sign-off took 1406 s, and the drawn blocks' configurations
+ran beside it in 36 and 59 s, as did `make demo` on a fresh clone with an empty HOME (198 s).
+Each run is one ngspice process on one thread, with `method=gear reltol=1e-3` and the KLU
+solver. With the extracted comparator and array the whole circuit costs about 180 to 195
+core-seconds a simulated microsecond. The table is printed by `benches/bench_times.py` at the
+end of every CI run (wall time of each run while several ran at once). The command benches are
+not in it: the transistor step of each of the six model bench runs took 83 to 135 s and the
+model itself under 0.1 s, the flow took 166 s on two cores, and the register's two benches a
+few seconds. The regulation deck is 760 ns long (970 ns in release 0.3), and the offset bench
+runs at reltol 1e-4 so that every mismatch sample runs to an answer.
 
 | bench | runs | simulated us | core-seconds | core-seconds per us |
 |---|---|---|---|---|
-| cmp | 63 | 0.81 | 539 | 664 |
-| cmp_timing | 3 | several transients a run | 35 | |
-| regulation | 36 | 34.92 | 7904 | 226 |
-| rise | 3 | 1.35 | 287 | 212 |
-| startup | 6 | 13.20 | 2880 | 218 |
-| step | 6 | 4.20 | 941 | 224 |
-| unit | 7 | 1.20 | 85 | 70 |
+| cmp | 83 | 1.07 | 1119 | 1045 |
+| cmp_timing | 9 | several transients a run | 88 | |
+| regulation | 36 | 27.36 | 5318 | 194 |
+| rise | 3 | 1.35 | 246 | 182 |
+| startup | 6 | 13.20 | 2390 | 181 |
+| step | 6 | 4.20 | 806 | 192 |
+| unit | 7 | 1.20 | 88 | 73 |
 
 On a machine with 2 cores the sign-off would take about four times as long.
 
@@ -182,7 +188,7 @@ On a machine with 2 cores the sign-off would take about four times as long.
 | spice/ | sawreg_cmp, sawreg_unit, sawreg_array and sawreg_cout (generated by gen_array.py), sawreg_shift (the d_cosim interface), sawreg_top |
 | layout/ | the klayout.db scripts of the comparator and the power array, the rule script for LU.b and the wide-line spacing, and the PNG writer |
 | rtl/ | sawreg_shift.sv, its d_cosim wrapper and build rule, its Verilator testbench and its Icarus reset testbench |
-| benches/ | ngspice decks, the measurement script, the model bench, the register's bench scripts, the flow bench, the bench time report, the crossings and the datasheet plots |
+| benches/ | ngspice decks, the measurement script, the model bench, the comparator's extracted-against-schematic bench (cmp_match.py) and preamplifier deck, the register's bench scripts, the flow bench, the bench time report, the crossings and the datasheet plots |
 | model/ | the cycle model of the loop (cycle.py) and the loop equations of the modelling reference (loop.py) |
 | flow/ | the register's configuration, constraints and scripts for the stock OpenROAD flow |
 | signoff/ | the sign-off configurations (the whole circuit and each drawn block), the locked limits and corners, and the pending list |
