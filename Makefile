@@ -47,11 +47,10 @@ demo: rtl layout packages
 
 # Datasheet curves from a sign-off run's tables
 SPEC ?= build/signoff/sawreg/spec
-STEP_SPEC ?= $(SPEC)
 
 .PHONY: datasheet_plots
 datasheet_plots: packages
-	$(PYTHON) benches/plot_datasheet.py $(SPEC) doc $(STEP_SPEC)
+	$(PYTHON) benches/plot_datasheet.py $(SPEC) doc
 
 model:
 	$(PYTHON) model/cycle.py report

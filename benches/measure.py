@@ -9,8 +9,8 @@ PERIOD = 2e-9
 CYCLES = 100
 
 # Regulation bench: the error at 1.5 mA is the mean over the last HIGH_LOAD_CYCLES of its plateau,
-# every other figure is taken over the last CYCLES of its own. On the extracted core at tt, ss_hot
-# and ff_cold a 100 ns mean at 1.5 mA stays within 0.2 mV of the 200 ns one wherever it is taken
+# every other figure is taken over the last CYCLES of its own. In regulation design runs on the
+# extracted core at tt, ss_hot and ff_cold a 100 ns mean at 1.5 mA stays within 0.2 mV of the 200 ns one wherever it is taken
 # after the loop has settled.
 HIGH_LOAD_CYCLES = 50
 

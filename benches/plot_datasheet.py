@@ -154,11 +154,11 @@ PLOTS = {"datasheet_step.png": plot_step, "datasheet_mean_error.png": plot_mean_
          "datasheet_startup.png": plot_startup, "datasheet_rise.png": plot_rise}
 
 
-def main(folder, output, step_folder=None):
+def main(folder, output):
     Path(output).mkdir(parents=True, exist_ok=True)
     for name, plot in PLOTS.items():
         try:
-            plot((step_folder or folder) if plot is plot_step else folder, Path(output) / name)
+            plot(folder, Path(output) / name)
         except measure.MeasureError as error:
             print(f"plot_datasheet.py {name}: {error}", file=sys.stderr)
             return 1
@@ -166,6 +166,6 @@ def main(folder, output, step_folder=None):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (3, 4):
-        sys.exit("usage: plot_datasheet.py SPEC_FOLDER OUT_FOLDER [STEP_SPEC_FOLDER]")
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_datasheet.py SPEC_FOLDER OUT_FOLDER")
     sys.exit(main(*sys.argv[1:]))
