@@ -25,6 +25,26 @@ Two decisions a step ripple too much at ff_cold
    Fix: three decisions a step (G_D = 1/3). Its worst case, 11.3 mV at 290 uA and 0.4 ns, is
    under the 12 mV row with little margin, so the unit's spread is held at 5.3 to 5.9.
 
+Three decisions a step ripple too much at ff_cold
+   Symptom: at ff_cold and VREF 0.80 V the transistors' ripple at 1 mA was 11.15 mV against the
+   12 mV row, and 7.4 to 11.3 mV over five mismatch samples (regulation design run, extracted
+   core, three decisions). It does not decay: a 3.35 us record in the review of release 0.4 read
+   11.14 to 11.19 mV in every 200 ns window. The cycle model, free-running with that corner's
+   block figures (287 uA, 547 uS, 180 pF, 0.33 ns pair, 1.99 ns integral latency), gave 8.8 mV,
+   and 5.2 to 10.7 mV when the unit current moved by up to 10 %.
+   Cause: at 1 mA the load is 3.5 units, so the register sits between 2 and 3 units while the
+   pair, worth 6.4 mV a period, toggles. With a step every three decisions the register moves
+   often enough to lock onto the pair's pattern, and which pattern wins changes with a few
+   percent of unit current. The model started from the transistors' loop state at 370 ns
+   followed them for about eight periods and then gave 10.45 mV over the same 100 cycles, so
+   the loop itself is reproduced and the free-running figure only picked another pattern.
+   Fix: four agreeing decisions a register step (G_D = 1/4). The transistors then give 5.66 mV
+   at VREF 0.80 V and 5.32 mV at 0.95 V (regulation design runs at ff_cold, extracted core), the
+   model 6.1 mV at the corner's figures and 5.4 to 6.9 mV over ±10 % of unit current. Over 24
+   step times the model's worst step moves from 71.9 mV and 128.8 ns to 71.7 mV and 110.2 ns at
+   ss_hot and 0.95 V, and from 55.6 mV and 95.7 ns to 49.4 mV and 98.4 ns at 0.80 V, because the
+   slower register no longer rings against the pair (model bench figures at ss_hot).
+
 Pair size
    Symptom: in the cycle model a one-unit pair left 29 mV of ripple at ff_cold and never settled,
    and a four-unit pair gave 21 mV.
@@ -416,13 +436,11 @@ Ripple at ff_cold close to its row
    Symptom: with the release 0.4 comparator and the shorter regulation deck the ripple at
    ff_cold and VREF 0.80 V is 11.15 mV against the 12 mV row (CI run at 58a0c47), where release
    0.3 gave at most 7.1 mV at any corner.
-   Cause: at ff_cold the loop has two steady patterns at 1 mA, about 7 and about 10 mV peak to
-   peak, and which one the window sees depends on the run's history. The shorter deck starts its
-   window 20 ns after the ramp to 1 mA, and in the mismatch samples at ff_cold it read 7.9 to
-   10.8 mV where the longer deck read about 7 mV after the pattern had decayed (regulation design
-   runs, extracted).
-   Fix: none. The row is met, and a window that waited for the lower pattern would hide the
-   upper one.
+   Cause: at ff_cold the loop has more than one steady pattern at 1 mA. We read the lower one
+   (about 7 mV) in the longer deck of release 0.3 as a decay of the upper one, but the 3.35 us
+   record in the review of release 0.4 stays at 11.14 to 11.19 mV throughout, so the pattern
+   is steady.
+   Fix: see "Three decisions a step ripple too much at ff_cold".
 
 Step curve drawn in straight segments
    Symptom: the datasheet's step curve looked like straight segments a few ns long, which was

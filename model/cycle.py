@@ -20,7 +20,7 @@ class Loop:
     capacitance: float
     clock_hz: float = 500e6
     pair_units: int = 2          # units switched straight from the latch
-    decisions: int = 3           # agreeing decisions a register step, so G_D = 1 / decisions
+    decisions: int = 4           # agreeing decisions a register step, so G_D = 1 / decisions
     pair_latency: float = 0.5e-9
     integral_latency: float = 1.9e-9
     units: int = 32
@@ -191,14 +191,15 @@ def report():
     latencies = [0.3e-9, 0.4e-9, 0.5e-9, 0.6e-9, 0.7e-9, 0.8e-9]
     for label, changes in (("plain loop", {"pair_units": 0, "decisions": 1}),
                            ("pair, 2 decisions", {"decisions": 2}),
-                           ("pair, 3 decisions", {}),
-                           ("pair, 4 decisions", {"decisions": 4}),
-                           ("one-unit pair, 3 decisions", {"pair_units": 1}),
-                           ("four-unit pair, 3 decisions", {"pair_units": 4}),
-                           ("pair, 3 decisions, integral 1.5 ns", {"integral_latency": 1.5e-9}),
-                           ("pair, 3 decisions, integral 2.3 ns", {"integral_latency": 2.3e-9}),
-                           ("pair, 3 decisions, integral 2.6 ns", {"integral_latency": 2.6e-9}),
-                           ("pair, 3 decisions, integral 4.0 ns", {"integral_latency": 4.0e-9})):
+                           ("pair, 3 decisions", {"decisions": 3}),
+                           ("pair, 4 decisions", {}),
+                           ("pair, 5 decisions", {"decisions": 5}),
+                           ("one-unit pair, 4 decisions", {"pair_units": 1}),
+                           ("four-unit pair, 4 decisions", {"pair_units": 4}),
+                           ("pair, 4 decisions, integral 1.5 ns", {"integral_latency": 1.5e-9}),
+                           ("pair, 4 decisions, integral 2.3 ns", {"integral_latency": 2.3e-9}),
+                           ("pair, 4 decisions, integral 2.6 ns", {"integral_latency": 2.6e-9}),
+                           ("pair, 4 decisions, integral 4.0 ns", {"integral_latency": 4.0e-9})):
         worst = sweep("ff_cold", currents, latencies if changes.get("pair_units", 2) else [0.5e-9], **changes)
         ss_hot = corner_loop("ss_hot", **changes)
         ss_undershoot, ss_settle = load_step(ss_hot)

@@ -11,7 +11,7 @@ import numpy as np
 
 import cycle
 
-G_D = 1 / 3     # one register step every three agreeing decisions
+G_D = 1 / 4     # one register step every four agreeing decisions
 K_P = 1.0       # the pair swings one unit either side of its middle
 
 

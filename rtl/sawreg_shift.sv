@@ -5,7 +5,7 @@
 // stored so far (phase), and both are outputs so that a testbench can read the whole state.
 
 module sawreg_shift #(
-  parameter int DECISIONS = 3,
+  parameter int DECISIONS = 4,
   parameter int UNITS = 32,
   localparam int PHASE_BITS = (DECISIONS > 1) ? $clog2(DECISIONS) : 1
 ) (

@@ -16,7 +16,7 @@ module sawreg_shift_reset_tb;
   int unknown = 0;
   int checked = 0;
 
-  sawreg_shift #(.DECISIONS(3), .UNITS(UNITS)) dut (
+  sawreg_shift #(.UNITS(UNITS)) dut (
     .ckr   (ckr),
     .rst_n (rst_n),
     .up    (up),

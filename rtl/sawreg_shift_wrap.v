@@ -10,7 +10,7 @@ module sawreg_shift_wrap (
   output wire [31:0] d_en
 );
 
-  sawreg_shift #(.DECISIONS(3)) core (
+  sawreg_shift core (
     .rst_n (d_in[2]),
     .up    (d_in[1]),
     .ckr   (d_in[0]),

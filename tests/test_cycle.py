@@ -32,14 +32,14 @@ def test_node_settles_where_units_carry_the_load():
     assert final == pytest.approx(tt.vref, abs=1e-9)
 
 
-def test_register_steps_once_every_three_agreeing_decisions():
+def test_register_steps_once_every_four_agreeing_decisions():
     tt = loop()
     state = cycle.State(vout=0.9, count=5)
     counts = []
-    for up in [True] * 6 + [False] * 3 + [True, False, True]:
+    for up in [True] * 8 + [False] * 4 + [True, False, True]:
         state.register, state.direction, state.phase = cycle.register_step(tt, state, up)
         counts.append(state.register)
-    assert counts == [5, 5, 6, 6, 6, 7, 7, 7, 6, 6, 6, 6]
+    assert counts == [5, 5, 5, 6, 6, 6, 6, 7, 7, 7, 7, 6, 6, 6, 6]
 
 
 def test_register_saturates():
@@ -71,8 +71,9 @@ def test_register_steps_from_its_own_count_while_the_last_step_is_in_flight():
 
 
 def test_undershoot_is_continuous_across_one_period_of_integral_latency():
-    before = cycle.load_step(cycle.corner_loop("ss_hot", integral_latency=1.9e-9))
-    after = cycle.load_step(cycle.corner_loop("ss_hot", integral_latency=2.1e-9))
+    # three decisions a step, at which a model that lost steps across the edge gave 84 mV
+    before = cycle.load_step(cycle.corner_loop("ss_hot", integral_latency=1.9e-9, decisions=3))
+    after = cycle.load_step(cycle.corner_loop("ss_hot", integral_latency=2.1e-9, decisions=3))
     assert after[0] == pytest.approx(before[0], rel=0.1)
     assert after[0] < 70
 

@@ -18,13 +18,14 @@ PDK = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 STATES = {
     "sync": (0, 0, 0),
     "dn1": (0, 1, 0),
-    "dn6": (0, 0, 0),
+    "dn8": (0, 0, 0),
     "up1": (0, 1, 1),
     "up2": (0, 2, 1),
-    "up3": (1, 0, 1),
-    "up6": (2, 0, 1),
-    "up9": (3, 0, 1),
-    "dn3": (2, 0, 0),
+    "up3": (0, 3, 1),
+    "up4": (1, 0, 1),
+    "up8": (2, 0, 1),
+    "up12": (3, 0, 1),
+    "dn4": (2, 0, 0),
     "hold": (2, 1, 0),
     "back": (1, 0, 0),
     "full31": (31, 2, 1),
@@ -32,7 +33,8 @@ STATES = {
     "sat": (32, 0, 1),
     "reset": (0, 0, 0),
     "release2": (0, 2, 1),
-    "release3": (1, 0, 1),
+    "release3": (0, 3, 1),
+    "release4": (1, 0, 1),
 }
 
 # The flow's 0.346 ns of clock tree insertion (0.313 ns early in the CKR bridge, the rest in the
@@ -140,8 +142,8 @@ def test_parser_accepts_full_output():
 
 
 def test_parser_rejects_missing_figure():
-    text = good_output().replace("count_up9 = 3\n", "")
-    with pytest.raises(ValueError, match="count_up9"):
+    text = good_output().replace("count_up12 = 3\n", "")
+    with pytest.raises(ValueError, match="count_up12"):
         parse_figures(text)
 
 

@@ -12,15 +12,15 @@ VVSS vss 0 0
 VCKR ckr_src 0 PULSE(0 {vdd} 0.975n 50p 50p 0.95n 2n)
 RCKR ckr_src ckr 50
 
-* Reset released at 4.5 ns, asserted again at 252.5 ns and released at 258.5 ns
-VRST rst_src 0 PWL(0 0 4.475n 0 4.525n {vdd} 252.475n {vdd} 252.525n 0
-+ 258.475n 0 258.525n {vdd})
+* Reset released at 4.5 ns, asserted again at 332.5 ns and released at 338.5 ns
+VRST rst_src 0 PWL(0 0 4.475n 0 4.525n {vdd} 332.475n {vdd} 332.525n 0
++ 338.475n 0 338.525n {vdd})
 RRST rst_src rst_n 1k
 
 * Decisions change 1 ns after an edge. Edges 2 and 3 feed the synchroniser, and from edge 4
-* on the pattern is 6 DN, 9 UP, 3 DN, UP UP DN DN DN, then UP to the end.
-VUP up_src 0 PWL(0 0 19.975n 0 20.025n {vdd} 37.975n {vdd} 38.025n 0
-+ 43.975n 0 44.025n {vdd} 47.975n {vdd} 48.025n 0 53.975n 0 54.025n {vdd})
+* on the pattern is 8 DN, 12 UP, 4 DN, UP UP DN DN DN DN, then UP to the end.
+VUP up_src 0 PWL(0 0 23.975n 0 24.025n {vdd} 47.975n {vdd} 48.025n 0
++ 55.975n 0 56.025n {vdd} 59.975n {vdd} 60.025n 0 67.975n 0 68.025n {vdd})
 RUP up_src up 1k
 
 XREG rst_n up ckr
@@ -66,7 +66,7 @@ XCL31 en31 0 cparasitic c=7f
 save v(ckr) v(phase0) v(phase1) v(dir)
 save v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10) v(en11) v(en12) v(en13) v(en14) v(en15)
 save v(en16) v(en17) v(en18) v(en19) v(en20) v(en21) v(en22) v(en23) v(en24) v(en25) v(en26) v(en27) v(en28) v(en29) v(en30) v(en31)
-tran 50p 268.5n
+tran 50p 350.5n
 
 * Levels
 let half = vecmax(v(ckr)) / 2
@@ -87,10 +87,10 @@ let phase = (v(phase0) gt half) + 2 * (v(phase1) gt half)
 let direction = v(dir) gt half
 
 * Samples 0.9 ns after the edge that completes each sequence
-compose times values 7.9n 9.9n 19.9n 21.9n 23.9n 25.9n 31.9n 37.9n 43.9n 49.9n 53.9n
-+ 237.9n 239.9n 251.9n 253.4n 265.9n 267.9n
+compose times values 7.9n 9.9n 23.9n 25.9n 27.9n 29.9n 31.9n 39.9n 47.9n 55.9n 61.9n 67.9n
++ 311.9n 315.9n 331.9n 333.4n 345.9n 347.9n 349.9n
 let index = 0
-foreach sample sync dn1 dn6 up1 up2 up3 up6 up9 dn3 hold back full31 full32 sat reset release2 release3
+foreach sample sync dn1 dn8 up1 up2 up3 up4 up8 up12 dn4 hold back full31 full32 sat reset release2 release3 release4
   let at = times[index]
   foreach quantity count misplaced phase direction
     unlet value
@@ -100,13 +100,13 @@ foreach sample sync dn1 dn6 up1 up2 up3 up6 up9 dn3 hold back full31 full32 sat 
   let index = index + 1
 end
 
-* Clock to EN, rising at edge 12 and falling at edge 21
+* Clock to EN, rising at edge 15 and falling at edge 27
 unlet value
-meas tran value trig v(ckr) val=$&half rise=13 targ v(en0) val=$&half rise=1
+meas tran value trig v(ckr) val=$&half rise=16 targ v(en0) val=$&half rise=1
 let delay = value * 1e9
 echo ckr_to_en_rise_ns = $&delay
 unlet value
-meas tran value trig v(ckr) val=$&half rise=22 targ v(en2) val=$&half fall=1
+meas tran value trig v(ckr) val=$&half rise=28 targ v(en2) val=$&half fall=1
 let delay = value * 1e9
 echo ckr_to_en_fall_ns = $&delay
 echo en_high_v = $&en_high
