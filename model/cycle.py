@@ -148,6 +148,22 @@ def ripple(loop, load_current=1e-3):
     return high - low, measure.mean(times, values, start, stop) - loop.vref
 
 
+def worst_ripple(loop, spread=0.10, points=9, load_current=1e-3):
+    """Largest ripple, and the unit current that gives it, over unit currents within spread of the loop's own.
+
+    The measured slope of a unit's current scales with it, because both come from the same switch and resistor.
+    """
+    worst = None
+    for index in range(points):
+        scale = 1 - spread + 2 * spread * index / (points - 1) if points > 1 else 1.0
+        changed = dataclasses.replace(loop, unit_current=loop.unit_current * scale,
+                                      unit_slope=loop.unit_slope * scale if loop.unit_slope else None)
+        peak, _ = ripple(changed, load_current)
+        if worst is None or peak > worst[0]:
+            worst = (peak, changed.unit_current)
+    return worst
+
+
 def load_step(loop, low=0.2e-3, high=0.8e-3, lead_cycles=2000, edge_delay=0.25e-9):
     """Undershoot and settling of the load step, with its midpoint edge_delay after a clock edge."""
     state = balanced(loop, low)

@@ -87,3 +87,27 @@ def test_step_is_worse_with_fewer_units():
 def test_unknown_corner_fails():
     with pytest.raises(SystemExit):
         cycle.main(["corner", "--corner", "nocorner"])
+
+
+def test_worst_ripple_at_one_point_is_the_ripple():
+    ff_cold = cycle.corner_loop("ff_cold")
+    assert cycle.worst_ripple(ff_cold, points=1) == (cycle.ripple(ff_cold)[0], ff_cold.unit_current)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_worst_ripple_takes_the_largest_in_either_order(monkeypatch, rising):
+    def fake(loop, load_current=1e-3):
+        share = loop.unit_current / 100e-6
+        return (share if rising else 2 - share) * 1e-3, 0.0
+    monkeypatch.setattr(cycle, "ripple", fake)
+    peak, current = cycle.worst_ripple(loop(unit_current=100e-6), spread=0.1, points=5)
+    assert current == pytest.approx(110e-6 if rising else 90e-6)
+    assert peak == pytest.approx(1.1e-3)
+
+
+def test_worst_ripple_scales_the_slope_with_the_current(monkeypatch):
+    seen = []
+    monkeypatch.setattr(cycle, "ripple", lambda loop, load_current=1e-3: (seen.append(loop) or 0.0, 0.0))
+    cycle.worst_ripple(loop(unit_current=100e-6, unit_slope=400e-6), spread=0.1, points=3)
+    assert [round(item.unit_slope / item.unit_current, 9) for item in seen] == [4.0] * 3
+    assert seen[0].unit_current == pytest.approx(90e-6)
