@@ -215,19 +215,25 @@ def plateaus(time, load, level, tolerance=0.01, cycles=CYCLES):
     return best
 
 
-def regulation(time, vout, vref, programme, iload, isupply):
-    """err_mv at 0.1 and 1.5 mA, ripple_mv at 1 mA and iq_ua at 0.1 mA, over the last 100 cycles of each plateau
-    (the last 50 for err_mv at 1.5 mA).
+def errors(time, vout, vref, programme):
+    """err_mv at 0.1 and 1.5 mA, over the last 100 cycles of the first plateau and the last 50 of the second.
 
     The plateaus are found on the programmed load (in mA), because the sink fades when VOUT collapses.
     """
-    supply = [-value for value in isupply]  # ngspice counts a source's current from its plus node, so a supplied current is negative
     programme = [1e-3 * value for value in programme]
     figures = []
     for level, cycles in ((0.1e-3, CYCLES), (1.5e-3, HIGH_LOAD_CYCLES)):
         _, stop = plateaus(time, programme, level, cycles=cycles)
         start = stop - cycles * PERIOD
         figures.append(("err_mv", 1e3 * (mean(time, vout, start, stop) - mean(time, vref, start, stop))))
+    return figures
+
+
+def regulation(time, vout, vref, programme, iload, isupply):
+    """err_mv as errors gives it, ripple_mv at 1 mA and iq_ua at 0.1 mA, over the last 100 cycles of each plateau."""
+    supply = [-value for value in isupply]  # ngspice counts a source's current from its plus node, so a supplied current is negative
+    figures = errors(time, vout, vref, programme)
+    programme = [1e-3 * value for value in programme]
     _, stop = plateaus(time, programme, 1e-3)
     low, high = extremes(time, vout, stop - CYCLES * PERIOD, stop)
     figures.append(("ripple_mv", 1e3 * (high - low)))
@@ -315,12 +321,18 @@ def rise(time, vout, vref):
 
 
 def startup(time, vout, vref, reset):
-    """t_start_ns from the reset release until VOUT stays within 30 mV of VREF, and peak_mv above VREF."""
+    """t_start_ns from the reset release until VOUT stays within 30 mV of VREF, and peak_mv above VREF.
+
+    A record that ends with VOUT outside the band gives no figure, because the end of the record is no start-up time.
+    """
     low, high = extremes(time, reset, time[0], time[-1])
     if high - low < 0.5:
         raise MeasureError("reset is never released")
     release = crossing(time, reset, (low + high) / 2, time[0])
     error = [out - ref for out, ref in zip(vout, vref)]
+    if abs(error[-1]) > 30e-3:
+        raise MeasureError(f"VOUT is still {1e3 * error[-1]:+.1f} mV from VREF at the end of the record "
+                           f"({1e9 * (time[-1] - release):.0f} ns after the release)")
     exit_time = last_exit(time, error, 0.0, 30e-3, release)
     start = 0.0 if exit_time is None else exit_time - release
     _, peak = extremes(time, error, release, time[-1])

@@ -209,11 +209,28 @@ def test_startup_known_answer():
     assert result["t_start_ns"] == pytest.approx(expected * 1e9, abs=0.2)
 
 
-def test_startup_that_never_settles_runs_past_the_record():
-    time, vout, vref, reset = startup_case()
-    drifting = [value + 0.05 if t > 1e-6 else value for t, value in zip(time, vout)]
-    result = figures(measure.startup(time, drifting, vref, reset))
-    assert result["t_start_ns"] == pytest.approx(2150.0, abs=0.1)
+@pytest.mark.parametrize("stop", [1.2e-6, 2.2e-6])
+@pytest.mark.parametrize("offset", [0.05, -0.05])
+def test_startup_outside_the_band_at_the_end_fails(stop, offset):
+    time, vout, vref, reset = startup_case(stop=stop)
+    drifting = [value + offset if t > 1e-6 else value for t, value in zip(time, vout)]
+    with pytest.raises(measure.MeasureError, match="end of the record"):
+        measure.startup(time, drifting, vref, reset)
+
+
+def test_startup_still_rising_at_the_end_prints_nothing(tmp_path, capsys):
+    time, vout, vref, reset = startup_case(release_at=1.1e-6, stop=1.2e-6)
+    path = tmp_path / "startup.dat"
+    write(path, measure.COLUMNS["startup"], time, [vout, vref, reset])
+    assert measure.main(["startup", str(path)]) == 1
+    captured = capsys.readouterr()
+    assert "t_start_ns" not in captured.out
+    assert "end of the record" in captured.err
+
+
+def test_startup_settled_inside_a_short_record():
+    result = figures(measure.startup(*startup_case(stop=1.2e-6)))
+    assert result["t_start_ns"] == pytest.approx(figures(measure.startup(*startup_case()))["t_start_ns"])
 
 
 # Tables
