@@ -73,9 +73,17 @@ def samples(folder, corner, reference):
 
 
 def errors(folder, run):
-    """Mean output error in mV at 0.1 and 1.5 mA, from the sign-off's own regulation figures."""
-    time, columns = table(folder, "regulation", run)
-    return [value for name, value in measure.regulation(time, *columns) if name == "err_mv"]
+    """Mean output error in mV at 0.1 and 1.5 mA, from the sign-off's own regulation figures.
+
+    The regulation bench keeps its table in the folder of the deck that it ran, the whole deck for a nominal run and
+    the mean-output deck for a mismatch sample.
+    """
+    for deck in ("full", "mean"):
+        path = Path(folder) / "regulation" / run / deck / "regulation.dat"
+        if path.exists():
+            time, columns = measure.read_table(path, measure.COLUMNS["regulation"][:3])
+            return [value for _, value in measure.errors(time, *columns)]
+    raise measure.MeasureError(f"{folder}/regulation/{run} holds no regulation table")
 
 
 def plot_mean_error(folder, picture):

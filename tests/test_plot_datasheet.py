@@ -21,7 +21,7 @@ def write(folder, bench, run, signals, step=STEP):
     path.parent.mkdir(parents=True)
     count = len(signals[0])
     time = [index * step for index in range(count)]
-    lines = [" ".join(["time", *measure.COLUMNS[bench]])]
+    lines = [" ".join(["time", *measure.COLUMNS[bench][:len(signals)]])]
     lines += [" ".join(f"{value:.9e}" for value in row) for row in zip(time, *signals)]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -35,6 +35,13 @@ def regulation(reference, offset_low, offset_high):
     return [vout, [reference] * 900, programme, [1e-3 * load for load in programme], [-2e-4] * 900]
 
 
+def mean_output(reference, offset_low, offset_high):
+    """The mean-output deck's three columns: 300 ns at 0.1 mA, a ramp of 100 ns and 200 ns at 1.5 mA."""
+    programme = [0.1] * 300 + [0.1 + 1.4 * (index + 1) / 101 for index in range(100)] + [1.5] * 200
+    offsets = [offset_low] * 300 + [0.0] * 100 + [offset_high] * 200
+    return [[reference + offset for offset in offsets], [reference] * 600, programme]
+
+
 @pytest.fixture
 def spec(tmp_path):
     folder = tmp_path / "spec"
@@ -46,8 +53,8 @@ def spec(tmp_path):
               step=FINE_STEP)
         for reference in plot_datasheet.REFERENCES:
             value = float(reference)
-            write(folder, "regulation", f"{corner}_vref_{reference}", regulation(value, 5e-3, -8e-3))
-            write(folder, "regulation", f"{corner}_vref_{reference}_sample_1", regulation(value, -9e-3, 3e-3))
+            write(folder, "regulation", f"{corner}_vref_{reference}/full", regulation(value, 5e-3, -8e-3))
+            write(folder, "regulation", f"{corner}_vref_{reference}_sample_1/mean", mean_output(value, -9e-3, 3e-3))
 
         # ff_cold has only the 0.8 V start-up, which the plot falls back to
         reference = 0.8 if corner == "ff_cold" else 0.95
@@ -81,7 +88,8 @@ def test_missing_table_fails(spec, tmp_path, capsys):
 
 
 def test_missing_samples_fail(spec, tmp_path, capsys):
-    (spec / "regulation" / "ss_hot_vref_0.95_sample_1" / "regulation.dat").unlink()
+    (spec / "regulation" / "ss_hot_vref_0.95_sample_1" / "mean" / "regulation.dat").unlink()
+    (spec / "regulation" / "ss_hot_vref_0.95_sample_1" / "mean").rmdir()
     (spec / "regulation" / "ss_hot_vref_0.95_sample_1").rmdir()
     assert plot_datasheet.main(spec, tmp_path / "doc") == 1
     assert "no mismatch sample of ss_hot" in capsys.readouterr().err
