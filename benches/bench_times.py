@@ -133,7 +133,8 @@ def main(arguments):
 
     span = sum(row[3] for row in rows.values())
     whole_count = sum(row[2] for row in rows.values())
-    print(f"\nwhole-circuit transient: {span * 1e6:.2f} us in {whole_count} runs, budget {TOTAL_BUDGET * 1e6:g} us")
+    runs_word = "run" if whole_count == 1 else "runs"
+    print(f"\nwhole-circuit transient: {span * 1e6:.2f} us in {whole_count} {runs_word}, budget {TOTAL_BUDGET * 1e6:g} us")
     status = 0
     if span > TOTAL_BUDGET * (1 + SLACK):
         print(f"bench_times.py: the whole circuit's {span * 1e6:.2f} us exceed the budget of "
