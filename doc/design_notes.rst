@@ -531,6 +531,34 @@ A collapsed output voided the regulation bench
    Fix: the decks write the programmed load (``v(load_ma)``) and the windows are found on it. A
    test of the measurement covers a collapsed output.
 
+Start-up record that ends outside the band
+   Symptom: on a start-up record cut to 1.2 us, a VOUT still 50 mV above VREF at the end gave a
+   start-up time of 1150 ns, which meets the 2 us row (synthetic record in the measurement's
+   tests).
+   Cause: the measurement took the last exit from the ±30 mV band, and when the last sample is
+   outside that exit is the end of the record. The 2.2 us record of release 0.4 failed such a
+   run only because the record was longer than the limit.
+   Fix: a record that ends with VOUT outside the band gives no start-up time, so the run fails
+   whatever the record's length. The startup deck now stops at 1.2 us, and the tests cover both
+   lengths.
+
+Mean-output deck with a ramp faster than the register
+   Symptom: a first mean-output deck for the mismatch samples, with the load ramped from 0.1 to
+   1.5 mA in 110 ns, gave an error of -8.04 mV at 1.5 mA at ss_hot and VREF 0.95 V against
+   0.342 mV from the regulation deck (design runs, nominal models, extracted comparator and
+   array). VOUT drooped 45 mV during the ramp and was back 60 ns after it, halfway into the
+   error window. A 150 ns ramp drooped 12 mV.
+   Cause: 12.7 uA/ns is faster than the register follows there. It moves one unit every three
+   cycles, and the weakest unit gives 52.4 uA at 0.95 V (unit bench), which is 8.7 uA/ns.
+   Fix: the ramp keeps the regulation deck's 8.2 uA/ns (170 ns, a 530 ns deck), which droops
+   3.5 mV at most. At tt and ff_cold, where the weakest unit gives 117.7 and 204.7 uA, the bench
+   ends the ramp after 80 and 50 ns (440 and 410 ns decks). On nominal models the two decks'
+   errors at 1.5 mA are 0.311 against 0.342 mV at ss_hot, 0.450 against 0.333 mV at tt and 0.182
+   against 0.471 mV at ff_cold, all at VREF 0.95 V, and the errors at 0.1 mA agree within
+   0.001 mV, because both decks are the same up to 240 ns. Both decks are settled in their
+   windows. The 0.29 mV at ff_cold comes from the limit cycle, whose 10 ns means move by
+   ±0.5 mV there.
+
 Simulation
 ----------
 
