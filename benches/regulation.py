@@ -17,14 +17,17 @@ MEAN = ROOT / "benches" / "regulation_mean.sp"
 COLUMNS = {"full": measure.COLUMNS["regulation"], "mean": measure.COLUMNS["regulation"][:3]}
 
 # The mean deck's ramp to 1.5 mA and its stop, 120 ns after the ramp ends
-RAMP = "240n 0.1 410n 1.5"
-STOP = "tran 50p 530n"
+RAMP = "240n 0.1 490n 1.5"
+STOP = "tran 50p 610n"
 AFTER_RAMP = 120
 
-# End of that ramp in ns where the weakest unit is stronger than at ss_hot. At VOUT 0.95 V it gives
-# 117.7 uA at tt and 204.7 uA at ff_cold against 52.4 uA (unit bench), so the register still
-# follows these ramps with 11 and 18 % to spare. Any other corner keeps the deck's own ramp.
-RAMP_END = {"tt": 320, "ff_cold": 290}
+# End of that ramp in ns where the weakest unit is stronger than at ss_hot and VREF 0.95 V. The
+# register steps one unit every four decisions (8 ns), and the ramp takes 85 % of that rate with
+# the weakest unit of the unit bench at VOUT = VREF: 112 uA at ss_hot and 0.80 V, 117.7 uA at tt
+# and 204.7 uA at ff_cold (both at 0.95 V, which is the lower current of the two references).
+# Any other corner or reference keeps the deck's own ramp.
+RAMP_END = {("ss_hot", 0.80): 360, ("tt", 0.80): 355, ("tt", 0.95): 355, ("ff_cold", 0.80): 305,
+            ("ff_cold", 0.95): 305}
 
 # The kit's MOS corner libraries, which a mismatch sample loads as mos_CORNER_mismatch
 MOS_LIBRARY = re.compile(r"^\s*\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -50,11 +53,19 @@ def mismatch_sample(header):
     return kinds.pop()
 
 
-def mean_edits(corner):
+def ramp_end(corner, vref):
+    """End of the mean deck's ramp in ns at this corner and reference."""
+    for (name, reference), end in RAMP_END.items():
+        if name == corner and vref is not None and abs(float(vref) - reference) < 1e-6:
+            return end
+    return None
+
+
+def mean_edits(corner, vref=None):
     """Edits of the mean deck that shorten its ramp and stop at a corner with stronger units."""
-    if corner not in RAMP_END:
+    end = ramp_end(corner, vref)
+    if end is None:
         return []
-    end = RAMP_END[corner]
     return [(RAMP, f"240n 0.1 {end}n 1.5"), (STOP, f"tran 50p {end + AFTER_RAMP}n")]
 
 
@@ -84,7 +95,8 @@ def main(arguments):
         else:
             deck = "mean" if mismatch_sample(Path(header).read_text()) else "full"
         if deck == "mean":
-            run, _, _ = model.simulate("mean", MEAN, folder, header, netlist, parameters, mean_edits(corner))
+            edits = mean_edits(corner, parameters.get("vref"))
+            run, _, _ = model.simulate("mean", MEAN, folder, header, netlist, parameters, edits)
         else:
             run, _, _ = model.simulate("full", FULL, folder, header, netlist, parameters)
         results = figures(deck, run)

@@ -9,19 +9,20 @@ VREFS vref_source 0 {vref}
 * 1.56 ns after CLK, and 0.313 ns later in the register's bridge)
 VRST rst_source 0 pwl(0 0 5n 0 5.05n {vdd})
 
-* 0.1 mA to 240 ns, 1 mA from 350 to 570 ns, 1.5 mA from 640 ns. The error at 1.5 mA is judged
+* 0.1 mA to 240 ns, 1 mA from 400 to 600 ns, 1.5 mA from 690 ns. The error at 1.5 mA is judged
 * over the last 100 ns, the rest over the last 200 ns of their plateaus.
-* The ramps are no faster than the register follows (one unit in 6 ns at ss_hot), because a
-* faster one leaves a deficit that the loop overshoots and takes 100 ns to settle.
+* The ramps (5.6 uA/ns) are no faster than the register follows at ss_hot and VREF 0.95 V (a
+* 52 uA unit every 8 ns), because a faster one leaves a deficit that the loop overshoots and
+* takes 60 ns or more to settle.
 * VOUT starts 10 mV above VREF, so the load brings it down to the trip point whatever the
 * offset. Precharged to VREF, a sample with +8.6 mV of offset overshot and read 1.15 mV high.
-VPROFILE load_ma 0 pwl(0 0.1 240n 0.1 350n 1 570n 1 640n 1.5)
+VPROFILE load_ma 0 pwl(0 0.1 240n 0.1 400n 1 600n 1 690n 1.5)
 
 .ic v(vout)={vref + 0.01}
 
 .control
 save v(vout) v(vref_source) v(load_ma) i(vload) i(vsupply)
-tran 50p 760n
+tran 50p 790n
 set wr_singlescale
 set wr_vecnames
 wrdata regulation.dat v(vout) v(vref_source) v(load_ma) i(vload) i(vsupply)

@@ -10,14 +10,14 @@ VRST rst_source 0 pwl(0 0 5n 0 5.05n {vdd})
 .ic v(vout)={vref + 0.01}
 
 * 0.1 mA to 240 ns as in the regulation deck, then a single ramp to 1.5 mA, whose error is judged
-* over the last 100 ns. The ramp of 170 ns keeps the regulation deck's 8.2 uA/ns, which the
-* register follows at ss_hot and VREF 0.95 V (a 52 uA unit every 6 ns) with at most 3.5 mV of
+* over the last 100 ns. The ramp of 250 ns keeps the regulation deck's 5.6 uA/ns, which the
+* register follows at ss_hot and VREF 0.95 V (a 52 uA unit every 8 ns) with under 2 mV of
 * droop. The bench shortens the ramp where the weakest unit is stronger.
-VPROFILE load_ma 0 pwl(0 0.1 240n 0.1 410n 1.5)
+VPROFILE load_ma 0 pwl(0 0.1 240n 0.1 490n 1.5)
 
 .control
 save v(vout) v(vref_source) v(load_ma)
-tran 50p 530n
+tran 50p 610n
 set wr_singlescale
 set wr_vecnames
 wrdata regulation.dat v(vout) v(vref_source) v(load_ma)

@@ -44,13 +44,13 @@ def test_other_headers_are_refused(text):
         regulation.mismatch_sample(text)
 
 
-def compose(tmp_path, deck, corner):
+def compose(tmp_path, deck, corner, vref=0.95):
     head = tmp_path / "header.spice"
     head.write_text(header("mos_ss_mismatch"))
     cells = tmp_path / "cells.spice"
     cells.write_text("")
-    edits = regulation.mean_edits(corner) if deck == regulation.MEAN else ()
-    return model.compose(deck, head, cells, {"vref": 0.95}, edits)
+    edits = regulation.mean_edits(corner, vref) if deck == regulation.MEAN else ()
+    return model.compose(deck, head, cells, {"vref": vref}, edits)
 
 
 def programme(text):
@@ -59,24 +59,26 @@ def programme(text):
     return [(bench_times.value(time), float(level)) for time, level in zip(words[::2], words[1::2])]
 
 
-@pytest.mark.parametrize("corner", ["ss_hot", "tt", "ff_cold", "ss_cold"])
-def test_mean_deck_ramp_and_stop(tmp_path, corner):
-    text = compose(tmp_path, regulation.MEAN, corner)
+@pytest.mark.parametrize("corner, vref, end", [("ss_hot", 0.95, 490), ("ss_hot", 0.80, 360), ("tt", 0.95, 355),
+                                               ("ff_cold", 0.80, 305), ("ss_cold", 0.80, 490), ("tt", 0.90, 490)])
+def test_mean_deck_ramp_and_stop(tmp_path, corner, vref, end):
+    text = compose(tmp_path, regulation.MEAN, corner, vref)
     points = programme(text)
     assert points[:2] == [(0.0, 0.1), (pytest.approx(240e-9), 0.1)]
     ramp_end, level = points[-1]
     assert level == 1.5
-    assert ramp_end == pytest.approx(1e-9 * regulation.RAMP_END.get(corner, 410))
+    assert ramp_end == pytest.approx(1e-9 * end)
     assert bench_times.simulated(text) == pytest.approx(ramp_end + 120e-9)
 
     # a corner without its own ramp end is no faster than the whole deck's first ramp
-    if corner not in regulation.RAMP_END:
-        assert 1.4e-3 / (ramp_end - 240e-9) <= 0.9e-3 / 110e-9 * 1.01
+    if regulation.ramp_end(corner, vref) is None:
+        assert 1.4e-3 / (ramp_end - 240e-9) <= 0.9e-3 / 160e-9 * 1.01
 
 
 @pytest.mark.parametrize("corner", ["ss_hot", "tt", "ff_cold"])
-def test_mean_deck_fits_the_ci_budget(tmp_path, corner):
-    assert bench_times.simulated(compose(tmp_path, regulation.MEAN, corner)) <= 530e-9
+@pytest.mark.parametrize("vref", [0.80, 0.95])
+def test_mean_deck_fits_the_ci_budget(tmp_path, corner, vref):
+    assert bench_times.simulated(compose(tmp_path, regulation.MEAN, corner, vref)) <= 610.001e-9
 
 
 def test_mean_deck_starts_as_the_whole_deck(tmp_path):
