@@ -41,9 +41,10 @@ sim: rtl layout
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)': choose one of $(CORNERS)" >&2; exit 2;; esac
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# The step bench keeps the transistors' run at the model's worst-undershoot time in worst_undershoot/.
 demo: rtl layout packages
 	signoff sim $(CONFIG) step --corner tt --at vref=0.9
-	$(PYTHON) benches/plot_step.py build/signoff/sawreg.sim.step/spec/step/tt_vref_0.9/step.dat build/demo_step.png
+	$(PYTHON) benches/plot_step.py build/signoff/sawreg.sim.step/spec/step/tt_vref_0.9/worst_undershoot/step.dat build/demo_step.png
 
 # Datasheet curves from a sign-off run's tables
 SPEC ?= build/signoff/sawreg/spec

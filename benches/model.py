@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: the block decks and the load step at one corner, then the loop model from the step's state."""
 
+import dataclasses
 import math
 import os
 import re
@@ -135,6 +136,51 @@ def step_state(time_axis, columns, edge):
             later["count_at_step"], later["phase_at_step"], bool(later["dir_at_step"]))
 
 
+def block_loop(folder, header, netlist, vdd, vref):
+    """The cycle model's loop at this corner from the block decks, and the block figures behind it.
+
+    Unit current and slope come from the unit deck at VREF and DROOP below it, the offset from the cmp deck, the
+    pair and integral latency from cmp_timing and the d_cosim bridges, and the capacitance from the cout deck.
+    """
+    benches = ROOT / "benches"
+    currents = []
+    for name, vout in (("unit", vref), ("unit_droop", vref - DROOP)):
+        unit_run, _, _ = simulate(name, benches / "unit.sp", folder, header, netlist, {"vout": vout})
+        unit_figures = dict(measure.unit(*flatten(measure.read_table(unit_run / "unit.dat",
+                                                                     measure.COLUMNS["unit"]))))
+        currents.append(1e-6 * unit_figures["i_unit_ua"])
+    current, slope = currents[0], (currents[1] - currents[0]) / DROOP
+    if slope <= 0:
+        raise MeasureError("a unit's current does not rise as VOUT falls")
+
+    cmp_run, _, _ = simulate("cmp", benches / "cmp.sp", folder, header, netlist, {"vref": vref})
+    offset = dict(measure.comparator(measure.read_runs(cmp_run / "cmp.dat", measure.COLUMNS["cmp"])))["offset_mv"]
+
+    timing_run, _, _ = simulate("cmp_timing", benches / "cmp_timing.sp", folder, header, netlist, {"vref": vref})
+    timing = dict(measure.comparator_step(*flatten(measure.read_table(timing_run / "cmp_step.dat",
+                                                                      measure.COLUMNS["cmp_step"]))))
+
+    _, cout, _ = simulate("cout", benches / "model_cout.sp", folder, header, netlist, {})
+    capacitance = 1e-12 * need(cout, "c_pf", "model_cout.sp")
+
+    insertion, output = bridge_delays()
+    pair_latency = 1e-9 * timing["pair_ns"]
+    integral_latency = 1e-9 * (timing["ckr_ns"] + timing["pair_ns"] - timing["delay_ns"]) + insertion + output
+    loop = cycle.Loop(vin=vdd, vref=vref, unit_current=current, capacitance=capacitance, pair_latency=pair_latency,
+                      integral_latency=integral_latency, offset=-1e-3 * offset, unit_slope=slope)
+    return loop, {"offset_mv": offset, "timing": timing}
+
+
+def start_state(loop, time_axis, columns, edge):
+    """The model's state at a clock edge of a step table, and the register's count still on its way to the units."""
+    vout, conducting, pair_on, register, phase, direction = step_state(time_axis, columns, edge)
+    # The decision before this edge is still on its way to the units if they lag the register.
+    pending = [(edge - loop.period + loop.integral_latency, "register", register)] if register != conducting else []
+    state = cycle.State(vout=vout, count=conducting, pair_on=pair_on, direction=direction, phase=phase,
+                        register=register)
+    return state, pending
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -146,30 +192,14 @@ def main():
         return 2
     benches = ROOT / "benches"
     try:
-        # Blocks at this corner
-        currents = []
-        for name, vout in (("unit", vref), ("unit_droop", vref - DROOP)):
-            unit_run, _, _ = simulate(name, benches / "unit.sp", folder, header, netlist, {"vout": vout})
-            unit_figures = dict(measure.unit(*flatten(measure.read_table(unit_run / "unit.dat",
-                                                                         measure.COLUMNS["unit"]))))
-            currents.append(1e-6 * unit_figures["i_unit_ua"])
-        current, slope = currents[0], (currents[1] - currents[0]) / DROOP
-        if slope <= 0:
-            raise MeasureError("a unit's current does not rise as VOUT falls")
-
-        cmp_run, _, _ = simulate("cmp", benches / "cmp.sp", folder, header, netlist, {"vref": vref})
-        offset = dict(measure.comparator(measure.read_runs(cmp_run / "cmp.dat", measure.COLUMNS["cmp"])))["offset_mv"]
-
-        timing_run, _, _ = simulate("cmp_timing", benches / "cmp_timing.sp", folder, header, netlist, {"vref": vref})
-        timing = dict(measure.comparator_step(*flatten(measure.read_table(timing_run / "cmp_step.dat",
-                                                                          measure.COLUMNS["cmp_step"]))))
+        loop, blocks = block_loop(folder, header, netlist, vdd, vref)
+        timing = blocks["timing"]
+        current, slope, capacitance, offset = loop.unit_current, loop.unit_slope, loop.capacitance, blocks["offset_mv"]
+        integral_latency = loop.integral_latency
 
         _, noise, _ = simulate("noise", benches / "model_noise.sp", folder, header, netlist, {"vref": vref})
         gain = need(noise, "gain_dc", "model_noise.sp")
         noise_uv = need(noise, "onoise_uv", "model_noise.sp") / gain
-
-        _, cout, _ = simulate("cout", benches / "model_cout.sp", folder, header, netlist, {})
-        capacitance = 1e-12 * need(cout, "c_pf", "model_cout.sp")
 
         # Transistors' load step
         step_run, _, step_seconds = simulate("step", benches / "step.sp", folder, header, netlist, {"vref": vref},
@@ -181,19 +211,10 @@ def main():
         if not clock_edges:
             raise MeasureError("no CLK edge before the step")
         edge = clock_edges[-1]
-        start_vout, conducting, pair_on, register, phase, direction = step_state(time_axis, columns, edge)
 
         # Loop model from that state
-        insertion, output = bridge_delays()
-        pair_latency = 1e-9 * timing["pair_ns"]
-        integral_latency = 1e-9 * (timing["ckr_ns"] + timing["pair_ns"] - timing["delay_ns"]) + insertion + output
-        loop = cycle.Loop(vin=vdd, vref=vref, unit_current=current, capacitance=capacitance,
-                          pair_latency=pair_latency, integral_latency=integral_latency, offset=-1e-3 * offset,
-                          unit_slope=slope)
-        # The decision before this edge is still on its way to the units if they lag the register.
-        pending = [(edge - loop.period + integral_latency, "register", register)] if register != conducting else []
-        state = cycle.State(vout=start_vout, count=conducting, pair_on=pair_on, direction=direction, phase=phase,
-                            register=register)
+        state, pending = start_state(loop, time_axis, columns, edge)
+        state_at_edge = dataclasses.replace(state)
         # The model holds the load between events, so each sample of the transistors' record is an event too.
         stop = midpoint + 100e-9
         breaks = [moment for moment in time_axis if edge < moment < stop]
@@ -214,8 +235,9 @@ def main():
         ("i_pmos_ua", 1e6 * current), ("unit_slope_us", 1e6 * slope), ("c_pf", 1e12 * capacitance), ("delay_ns", timing["delay_ns"]),
         ("pair_ns", timing["pair_ns"]), ("integral_ns", 1e9 * integral_latency), ("offset_mv", offset),
         ("noise_uv", noise_uv), ("preamp_gain", gain),
-        ("count_at_edge", conducting), ("register_at_edge", register), ("phase_at_edge", phase),
-        ("dir_at_edge", int(direction)), ("pen_at_edge", int(pair_on)),
+        ("count_at_edge", state_at_edge.count), ("register_at_edge", state_at_edge.register),
+        ("phase_at_edge", state_at_edge.phase), ("dir_at_edge", int(state_at_edge.direction)),
+        ("pen_at_edge", int(state_at_edge.pair_on)),
         ("undershoot_transistors_mv", transistors), ("undershoot_model_mv", model),
         ("err_pct", error_pct),
         ("model_s", model_seconds), ("transistor_step_s", step_seconds), ("time_ratio", model_seconds / step_seconds),

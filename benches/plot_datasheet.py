@@ -23,9 +23,30 @@ DPI = 90
 FINEST_GAP_NS = 0.25
 
 
+# The step bench keeps the run at the model's worst-undershoot time in its own folder
+STEP_RUN = "worst_undershoot"
+
+
 def table(folder, bench, run):
     path = Path(folder) / bench / run / f"{bench}.dat"
     return measure.read_table(path, measure.COLUMNS[bench])
+
+
+def printed(folder, bench, run, names):
+    """Figures that a command bench printed into its figures.txt, by name."""
+    path = Path(folder) / bench / run / "figures.txt"
+    figures = {}
+    for number, words in enumerate(measure.read_lines(path), 1):
+        if len(words) != 3 or words[1] != "=":
+            raise measure.MeasureError(f"{path}:{number}: not a 'name = value' line")
+        try:
+            figures[words[0]] = float(words[2])
+        except ValueError as error:
+            raise measure.MeasureError(f"{path}:{number}: {error}") from error
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise measure.MeasureError(f"{path} holds no {', '.join(missing)}")
+    return [figures[name] for name in names]
 
 
 def save(figure, path):
@@ -43,7 +64,11 @@ def clipped(time, signal, zero, start, stop):
 def plot_step(folder, picture):
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=SIZE, gridspec_kw={"height_ratios": [3, 1]})
     for corner in CORNERS:
-        time, columns = table(folder, "step", f"{corner}_vref_0.95")
+        run = f"{corner}_vref_0.95"
+        time, columns = table(folder, "step", f"{run}/{STEP_RUN}")
+        undershoot, least, greatest = printed(folder, "step", run, ["undershoot_run_undershoot_mv",
+                                                                    "model_undershoot_least_mv",
+                                                                    "model_undershoot_greatest_mv"])
         vout, _, programme = columns[:3]
         midpoint, before, _ = measure.undershoot(time, vout, programme)
         nanoseconds, values = clipped(time, vout, midpoint, -20, 150)
@@ -51,13 +76,14 @@ def plot_step(folder, picture):
         if gap > FINEST_GAP_NS:
             raise measure.MeasureError(f"the {corner} step table has points {gap:.2f} ns apart, so it is not the "
                                        f"bench's full-resolution output")
-        upper.plot(nanoseconds, [1e3 * (value - before) for value in values], color=COLOURS[corner], label=corner)
+        upper.plot(nanoseconds, [1e3 * (value - before) for value in values], color=COLOURS[corner],
+                   label=f"{corner}, {undershoot:.1f} mV (model {least:.1f} to {greatest:.1f} mV over the limit cycle)")
         nanoseconds, load = clipped(time, programme, midpoint, -20, 150)
         lower.plot(nanoseconds, load, color=COLOURS[corner])
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("VOUT - pre-step mean (mV)")
-    upper.set_title(f"Load step 0.2 to 0.8 mA, VREF 0.95 V\n{SOURCE}", fontsize=10)
-    upper.legend(loc="lower right")
+    upper.set_title(f"Load step 0.2 to 0.8 mA at the worst step time, VREF 0.95 V\n{SOURCE}", fontsize=10)
+    upper.legend(loc="lower right", fontsize=8)
     lower.set_ylabel("load (mA)")
     lower.set_xlabel("time from the step's midpoint (ns)")
     lower.set_xlim(-20, 150)

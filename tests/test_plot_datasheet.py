@@ -42,8 +42,11 @@ def spec(tmp_path):
         # Step at 100 ns, VOUT dips by 30 mV for 40 ns, in points 0.2 ns apart
         programme = [0.2] * 500 + [0.8] * 1500
         vout = [0.95 - (0.03 if 500 <= index < 700 else 0.0) for index in range(2000)]
-        write(folder, "step", f"{corner}_vref_0.95", [vout, [0.95] * 2000, programme] + [[0.0] * 2000] * 39,
-              step=FINE_STEP)
+        path = write(folder, "step", f"{corner}_vref_0.95/worst_undershoot",
+                     [vout, [0.95] * 2000, programme] + [[0.0] * 2000] * 39, step=FINE_STEP)
+        (path.parents[1] / "figures.txt").write_text("undershoot_mv = 30\nundershoot_run_undershoot_mv = 30\n"
+                                                     "model_undershoot_least_mv = 21.5\n"
+                                                     "model_undershoot_greatest_mv = 32.25\n")
         for reference in plot_datasheet.REFERENCES:
             value = float(reference)
             write(folder, "regulation", f"{corner}_vref_{reference}", regulation(value, 5e-3, -8e-3))
@@ -97,8 +100,33 @@ def test_garbled_table_fails(spec, tmp_path, capsys):
 
 
 def test_thinned_step_table_fails(spec, tmp_path, capsys):
-    path = spec / "step" / "ss_hot_vref_0.95" / "step.dat"
+    path = spec / "step" / "ss_hot_vref_0.95" / "worst_undershoot" / "step.dat"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:1] + lines[1::30]) + "\n")
     assert plot_datasheet.main(spec, tmp_path / "doc") == 1
     assert "ss_hot step table has points 6.00 ns apart" in capsys.readouterr().err
+
+
+def test_step_spread_is_read_by_name(spec):
+    figures = plot_datasheet.printed(spec, "step", "tt_vref_0.95", ["model_undershoot_greatest_mv",
+                                                                    "model_undershoot_least_mv"])
+    assert figures == [32.25, 21.5]
+
+
+def test_step_without_its_figures_fails(spec, tmp_path, capsys):
+    (spec / "step" / "ff_cold_vref_0.95" / "figures.txt").unlink()
+    assert plot_datasheet.main(spec, tmp_path / "doc") == 1
+    assert "ff_cold_vref_0.95/figures.txt" in capsys.readouterr().err
+
+
+def test_step_without_the_spread_fails(spec, tmp_path, capsys):
+    (spec / "step" / "tt_vref_0.95" / "figures.txt").write_text("undershoot_run_undershoot_mv = 30\n")
+    assert plot_datasheet.main(spec, tmp_path / "doc") == 1
+    assert "holds no model_undershoot_least_mv, model_undershoot_greatest_mv" in capsys.readouterr().err
+
+
+def test_step_with_a_garbled_figure_fails(spec, tmp_path, capsys):
+    path = spec / "step" / "tt_vref_0.95" / "figures.txt"
+    path.write_text(path.read_text().replace("21.5", "21,5"))
+    assert plot_datasheet.main(spec, tmp_path / "doc") == 1
+    assert "figures.txt:3" in capsys.readouterr().err
