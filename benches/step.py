@@ -33,6 +33,10 @@ LOW_MA, HIGH_MA = 0.2, 0.8
 PROFILE = "VPROFILE load_ma 0 pwl(0 0.2 400.275n 0.2 401.275n 0.8)"
 STOP = "tran 50p 700n"
 
+# Settling times this close are the same to the model. At ff_cold the limit cycle repeats every three
+# periods, and the model's settling from its repeats differs by picoseconds.
+SETTLE_TIE = 0.1
+
 # The step run must reach its edge in the window run's state, VOUT within this much once the ramp's
 # charge before the edge is counted in both.
 STATE_VOUT = 10e-6
@@ -187,6 +191,8 @@ def run(folder, header, netlist, vdd, vref):
 
     # Transistors' step at the model's worst times
     chosen = {"undershoot": worst(candidates, "undershoot_mv"), "settle": worst(candidates, "settle_ns")}
+    if chosen["settle"]["settle_ns"] - chosen["undershoot"]["settle_ns"] <= SETTLE_TIE:
+        chosen["settle"] = chosen["undershoot"]
     results = {}
     simulated = [window_stop()]
     seconds = [window_seconds]

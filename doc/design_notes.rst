@@ -531,6 +531,38 @@ A collapsed output voided the regulation bench
    Fix: the decks write the programmed load (``v(load_ma)``) and the windows are found on it. A
    test of the measurement covers a collapsed output.
 
+Step times before the limit cycle is steady
+   Symptom: in a 460 ns run at 0.2 mA at ss_hot and VREF 0.95 V (extracted comparator and
+   array, a design run of the worst-time step bench), the model's undershoot over 24 step times
+   was 31.7 to 85.2 mV with the first candidate edge at 60 ns and 50.2 to 73.2 mV with it at
+   100 ns. With the first edge anywhere from 150 to 400 ns the greatest was 71.6 mV and the
+   least 53.5 mV (50.5 mV from 250 ns, where the transistors' cycle broke its pattern once).
+   Cause: after reset the register climbs from 0 while VOUT sags from its precharge, and the
+   loop rings up to 7 mV above VREF until about 130 ns. In runs of the same length the limit
+   cycle is steady from about 100 ns at tt and 0.90 V and from 60 ns at ff_cold and 0.80 V.
+   Fix: the first candidate edge is at 200.525 ns, so the first candidate's 50 ns pre-step
+   mean starts at 150 ns. The window run is 248.5 ns long and a step run at most 506.8 ns, so
+   the bench simulates at most 1.26 us a corner and reference.
+
+Step run's VOUT below the window run's at the chosen edge
+   Symptom: the first worst-time step run at ss_hot and VREF 0.95 V (extracted) reported VOUT
+   at the chosen edge 104 uV below the window run's, with the same units, pair, register count,
+   phase and decision. The two records agree to the last digit up to 226.28 ns.
+   Cause: the load's ramp starts 0.25 ns before the edge and has drawn 18.75 fC beyond 0.2 mA
+   by then, which is 104 uV on 180 pF. The window run has no ramp, so the model started from
+   its VOUT missed the same charge (0.06 mV of undershoot).
+   Fix: the bench takes the ramp's charge before the edge off VOUT wherever the record lacks
+   it, for the model's start and for the state check. The same run then agrees within 0.3 uV.
+
+Second step run for the same state at ff_cold
+   Symptom: at ff_cold and VREF 0.80 V (extracted) the model's worst undershoot fell at the
+   fourth candidate edge and its worst settling at the thirteenth, 15.0451 against 15.0444 ns,
+   so a second step run of 0.48 us repeated the first (15.49 mV and 14.72 ns in both).
+   Cause: the limit cycle there repeats every three periods, and the model's settling from its
+   repeats differs by picoseconds.
+   Fix: a worst settling within 0.1 ns of the settling at the worst-undershoot time counts as
+   the same, and no second run is made.
+
 Simulation
 ----------
 

@@ -321,6 +321,14 @@ def test_bench_runs_once_when_both_worst_times_agree(monkeypatch, tmp_path):
     assert figures["undershoot_mv"] == pytest.approx(45.0, abs=0.1)
 
 
+def test_bench_takes_a_settling_tie_at_the_undershoot_time(monkeypatch, tmp_path):
+    bench = Bench(monkeypatch, [(50.0, 120.0), (70.0, 119.95), (60.0, 80.0)], [20e-3, 45e-3, 30e-3])
+    figures = dict(step.run(tmp_path, "header", "netlist", SUPPLY, VREF))
+    assert bench.runs == ["window", "worst_undershoot"]
+    assert figures["worst_settle_edge"] == 1
+    assert figures["model_settle_greatest_ns"] == 120.0
+
+
 def test_bench_without_signoff_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert step.main() == 2
