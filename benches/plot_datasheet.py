@@ -77,12 +77,13 @@ def plot_step(folder, picture):
             raise measure.MeasureError(f"the {corner} step table has points {gap:.2f} ns apart, so it is not the "
                                        f"bench's full-resolution output")
         upper.plot(nanoseconds, [1e3 * (value - before) for value in values], color=COLOURS[corner],
-                   label=f"{corner}, {undershoot:.1f} mV (model {least:.1f} to {greatest:.1f} mV over the limit cycle)")
+                   label=f"{corner}: {undershoot:.1f} mV (model {least:.1f} to {greatest:.1f})")
         nanoseconds, load = clipped(time, programme, midpoint, -20, 150)
         lower.plot(nanoseconds, load, color=COLOURS[corner])
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("VOUT - pre-step mean (mV)")
-    upper.set_title(f"Load step 0.2 to 0.8 mA at the worst step time, VREF 0.95 V\n{SOURCE}", fontsize=10)
+    upper.set_title(f"Load step 0.2 to 0.8 mA at the worst step time, VREF 0.95 V, undershoot\n"
+                    f"(the model's over the limit cycle), {SOURCE}", fontsize=10)
     upper.legend(loc="lower right", fontsize=8)
     lower.set_ylabel("load (mA)")
     lower.set_xlabel("time from the step's midpoint (ns)")
