@@ -18,9 +18,10 @@ DECK = ROOT / "benches" / "step.sp"
 
 # Candidate step times: the clock edges from FIRST_EDGE on, CANDIDATES of them. VOUT starts at VREF
 # and the register at 0 after reset, and the 0.2 mA limit cycle is steady by FIRST_EDGE - 50 ns, where
-# the undershoot's pre-step mean begins, at every CI corner.
+# the undershoot's pre-step mean begins. At ss_hot the cycle is not periodic, and its worst step times
+# come up to 28 periods apart, so the window holds 32 edges.
 FIRST_EDGE = 200.525e-9
-CANDIDATES = 24
+CANDIDATES = 32
 
 # The step's midpoint follows its clock edge by EDGE_DELAY, its ramp lasts RAMP, and every step record
 # runs AFTER past the midpoint, since settling is measured to the end of the record.

@@ -541,8 +541,18 @@ Step times before the limit cycle is steady
    loop rings up to 7 mV above VREF until about 130 ns. In runs of the same length the limit
    cycle is steady from about 100 ns at tt and 0.90 V and from 60 ns at ff_cold and 0.80 V.
    Fix: the first candidate edge is at 200.525 ns, so the first candidate's 50 ns pre-step
-   mean starts at 150 ns. The window run is 248.5 ns long and a step run at most 506.8 ns, so
-   the bench simulates at most 1.26 us a corner and reference.
+   mean starts at 150 ns.
+
+Worst step times further apart than 24 periods
+   Symptom: at ss_hot and VREF 0.80 V the model's step from the transistors' state (window run
+   of the worst-time step bench, extracted) peaked at 54.8 mV at 114.5 ns, 55.1 mV at 170.5 ns
+   and 54.9 mV at 214.5 ns. A window of 24 edges from 116.5 ns would have found 50.2 mV at
+   most, and the step rows would have judged a time 5 mV better than the worst.
+   Cause: at ss_hot the limit cycle is not periodic. Its runs of pair pulses drift against the
+   register's steps, and the worst state comes back after 22 to 28 periods at 0.80 V and 15 to
+   17 periods at 0.95 V (460 ns design run).
+   Fix: the window holds 32 edges. It runs 264.5 ns, a step run at most 522.8 ns, and the bench
+   simulates at most 1.31 us a corner and reference.
 
 Step run's VOUT below the window run's at the chosen edge
    Symptom: the first worst-time step run at ss_hot and VREF 0.95 V (extracted) reported VOUT
