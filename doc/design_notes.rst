@@ -577,6 +577,48 @@ Mean-output deck with a ramp faster than the register
    windows. The 0.29 mV at ff_cold comes from the limit cycle, whose 10 ns means move by
    ±0.5 mV there.
 
+Step times before the limit cycle is steady
+   Symptom: in a 460 ns run at 0.2 mA at ss_hot and VREF 0.95 V (extracted comparator and
+   array, a design run of the worst-time step bench), the model's undershoot over 24 step times
+   was 31.7 to 85.2 mV with the first candidate edge at 60 ns and 50.2 to 73.2 mV with it at
+   100 ns. With the first edge anywhere from 150 to 400 ns the greatest was 71.6 mV and the
+   least 53.5 mV (50.5 mV from 250 ns, where the transistors' cycle broke its pattern once).
+   Cause: after reset the register climbs from 0 while VOUT sags from its precharge, and the
+   loop rings up to 7 mV above VREF until about 130 ns. In runs of the same length the limit
+   cycle is steady from about 100 ns at tt and 0.90 V and from 60 ns at ff_cold and 0.80 V.
+   Fix: the first candidate edge is at 200.525 ns, so the first candidate's 50 ns pre-step
+   mean starts at 150 ns.
+
+Worst step times further apart than 24 periods
+   Symptom: at ss_hot and VREF 0.80 V the model's step from the transistors' state (window run
+   of the worst-time step bench, extracted) peaked at 54.8 mV at 114.5 ns, 55.1 mV at 170.5 ns
+   and 54.9 mV at 214.5 ns. A window of 24 edges from 116.5 ns would have found 50.2 mV at
+   most, and the step rows would have judged a time 5 mV better than the worst.
+   Cause: at ss_hot the limit cycle is not periodic. Its runs of pair pulses drift against the
+   register's steps, and the worst state comes back after 22 to 28 periods at 0.80 V and 15 to
+   17 periods at 0.95 V (460 ns design run).
+   Fix: the window holds 32 edges. It runs 264.5 ns, a step run at most 522.8 ns, and the bench
+   simulates at most 1.31 us a corner and reference.
+
+Step run's VOUT below the window run's at the chosen edge
+   Symptom: the first worst-time step run at ss_hot and VREF 0.95 V (extracted) reported VOUT
+   at the chosen edge 104 uV below the window run's, with the same units, pair, register count,
+   phase and decision. The two records agree to the last digit up to 226.28 ns.
+   Cause: the load's ramp starts 0.25 ns before the edge and has drawn 18.75 fC beyond 0.2 mA
+   by then, which is 104 uV on 180 pF. The window run has no ramp, so the model started from
+   its VOUT missed the same charge (0.06 mV of undershoot).
+   Fix: the bench takes the ramp's charge before the edge off VOUT wherever the record lacks
+   it, for the model's start and for the state check. The same run then agrees within 0.3 uV.
+
+Second step run for the same state at ff_cold
+   Symptom: at ff_cold and VREF 0.80 V (extracted) the model's worst undershoot fell at the
+   fourth candidate edge and its worst settling at the thirteenth, 15.0451 against 15.0444 ns,
+   so a second step run of 0.48 us repeated the first (15.49 mV and 14.72 ns in both).
+   Cause: the limit cycle there repeats every three periods, and the model's settling from its
+   repeats differs by picoseconds.
+   Fix: a worst settling within 0.1 ns of the settling at the worst-undershoot time counts as
+   the same, and no second run is made.
+
 Simulation
 ----------
 
