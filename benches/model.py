@@ -197,6 +197,10 @@ def main():
         current, slope, capacitance, offset = loop.unit_current, loop.unit_slope, loop.capacitance, blocks["offset_mv"]
         integral_latency = loop.integral_latency
 
+        # Steady ripple at 1 mA, and its worst with the unit current 10 % either side
+        ripple_peak, _ = cycle.ripple(loop)
+        worst_peak, worst_current = cycle.worst_ripple(loop)
+
         _, noise, _ = simulate("noise", benches / "model_noise.sp", folder, header, netlist, {"vref": vref})
         gain = need(noise, "gain_dc", "model_noise.sp")
         noise_uv = need(noise, "onoise_uv", "model_noise.sp") / gain
@@ -240,6 +244,7 @@ def main():
         ("pen_at_edge", int(state_at_edge.pair_on)),
         ("undershoot_transistors_mv", transistors), ("undershoot_model_mv", model),
         ("err_pct", error_pct),
+        ("ripple_mv", 1e3 * ripple_peak), ("ripple_worst_mv", 1e3 * worst_peak), ("ripple_worst_ua", 1e6 * worst_current),
         ("model_s", model_seconds), ("transistor_step_s", step_seconds), ("time_ratio", model_seconds / step_seconds),
     ]
     for name, value in figures:

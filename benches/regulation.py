@@ -8,12 +8,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
 import model  # noqa: E402
+import cycle  # noqa: E402
+import loop as loop_equations  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 FULL = ROOT / "benches" / "regulation.sp"
 MEAN = ROOT / "benches" / "regulation_mean.sp"
+DEFAULT_VREF = 0.9  # the decks' own .param
 COLUMNS = {"full": measure.COLUMNS["regulation"], "mean": measure.COLUMNS["regulation"][:3]}
 
 # The mean deck's ramp to 1.5 mA and its stop, 120 ns after the ramp ends
@@ -76,6 +80,13 @@ def figures(deck, run):
     return measure.regulation(time, *columns)
 
 
+def model_ripple(folder, header, netlist, vdd, vref, transistors_mv):
+    """The cycle model's steady ripple at 1 mA from this corner's block decks, and its error against the transistors'."""
+    loop, _ = model.block_loop(folder, header, netlist, vdd, vref)
+    ripple_mv = 1e3 * cycle.ripple(loop)[0]
+    return [("ripple_model_mv", ripple_mv), ("ripple_model_err_pct", loop_equations.err_pct(ripple_mv, transistors_mv))]
+
+
 def main(arguments):
     if arguments not in ([], ["full"], ["mean"]):
         print("usage: regulation.py [full|mean], by default the deck that the header's models ask for",
@@ -100,7 +111,10 @@ def main(arguments):
         else:
             run, _, _ = model.simulate("full", FULL, folder, header, netlist, parameters)
         results = figures(deck, run)
-    except (MeasureError, OSError) as error:
+        if deck == "full":
+            results += model_ripple(folder, header, netlist, float(os.environ["SIGNOFF_VDD"]),
+                                    float(parameters.get("vref", DEFAULT_VREF)), dict(results)["ripple_mv"])
+    except (MeasureError, OSError, KeyError, ValueError) as error:
         print(f"regulation.py: {error}", file=sys.stderr)
         return 1
     for name, value in results:

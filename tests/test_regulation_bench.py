@@ -132,3 +132,24 @@ def test_usage_and_missing_environment(monkeypatch):
     assert regulation.main(["short"]) == 2
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert regulation.main([]) == 2
+
+
+def test_model_ripple_against_the_transistors(monkeypatch, tmp_path):
+    ff_cold = regulation.cycle.corner_loop("ff_cold")
+    calls = []
+    monkeypatch.setattr(regulation.model, "block_loop",
+                        lambda folder, header, netlist, vdd, vref: calls.append((vdd, vref)) or (ff_cold, {}))
+    monkeypatch.setattr(regulation.cycle, "ripple", lambda loop, load_current=1e-3: (6e-3, 0.0))
+    figures = dict(regulation.model_ripple(tmp_path, "header", "cells", 1.32, 0.8, 5.0))
+    assert calls == [(1.32, 0.8)]
+    assert figures["ripple_model_mv"] == pytest.approx(6.0)
+    # 1 mV over the transistors' 5 mV, not over the model's 6 mV
+    assert figures["ripple_model_err_pct"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("transistors", [0.0, math.nan])
+def test_model_ripple_refuses_a_missing_transistor_ripple(monkeypatch, tmp_path, transistors):
+    monkeypatch.setattr(regulation.model, "block_loop", lambda *arguments: (regulation.cycle.corner_loop("tt"), {}))
+    monkeypatch.setattr(regulation.cycle, "ripple", lambda loop, load_current=1e-3: (6e-3, 0.0))
+    with pytest.raises(ValueError):
+        regulation.model_ripple(tmp_path, "header", "cells", 1.2, 0.9, transistors)
