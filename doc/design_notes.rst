@@ -575,7 +575,12 @@ Mean-output deck with a ramp faster than the register
    against 0.471 mV at ff_cold, all at VREF 0.95 V, and the errors at 0.1 mA agree within
    0.001 mV, because both decks are the same up to 240 ns. Both decks are settled in their
    windows. The 0.29 mV at ff_cold comes from the limit cycle, whose 10 ns means move by
-   ±0.5 mV there.
+   ±0.5 mV there. Once the register stepped every four decisions (see "Three decisions a step
+   ripple too much at ff_cold"), the 8.2 uA/ns ramps of both decks drooped VOUT by 30 mV at
+   ss_hot and VREF 0.95 V and the ripple window read 26.9 mV of recovery (regulation design
+   run, extracted). Both decks now ramp at 5.6 uA/ns there, which droops under 2 mV, and the
+   mean deck ends its ramp earlier wherever the weakest unit is stronger, by corner and
+   reference.
 
 Step times before the limit cycle is steady
    Symptom: in a 460 ns run at 0.2 mA at ss_hot and VREF 0.95 V (extracted comparator and
