@@ -26,7 +26,9 @@ SIZES = {
     "XMD1N": (0.3, 0.13, 1), "XMD1P": (0.6, 0.13, 1),
     "XMD2N": (0.3, 0.18, 1), "XMD2P": (0.6, 0.18, 1),
     "XMD3N": (0.3, 0.18, 1), "XMD3P": (0.6, 0.18, 1),
-    "XMD4N": (0.5, 0.13, 1), "XMD4P": (1, 0.13, 1),
+    "XMD4N": (0.15, 0.13, 1), "XMD4P": (0.3, 0.13, 1),
+    "XMD5N": (0.15, 0.13, 1), "XMD5P": (0.3, 0.13, 1),
+    "XMD6N": (0.5, 0.13, 1), "XMD6P": (1, 0.13, 1),
     "XRB1": (0.5, 60, 3), "XRAV": (1, 24, 0), "XRAR": (1, 24, 0),
 }
 HOLD = 57.7  # side of each cmim square
@@ -60,7 +62,9 @@ NETS = {
     "XMD1N": ("delay1", "clock_n", "VSS"), "XMD1P": ("delay1", "clock_n", "VIN"),
     "XMD2N": ("delay2", "delay1", "VSS"), "XMD2P": ("delay2", "delay1", "VIN"),
     "XMD3N": ("delay3", "delay2", "VSS"), "XMD3P": ("delay3", "delay2", "VIN"),
-    "XMD4N": ("CKR", "delay3", "VSS"), "XMD4P": ("CKR", "delay3", "VIN"),
+    "XMD4N": ("delay4", "delay3", "VSS"), "XMD4P": ("delay4", "delay3", "VIN"),
+    "XMD5N": ("delay5", "delay4", "VSS"), "XMD5P": ("delay5", "delay4", "VIN"),
+    "XMD6N": ("CKR", "delay5", "VSS"), "XMD6P": ("CKR", "delay5", "VIN"),
 }
 RESISTOR_NETS = {"XRAV": ("amp_vref", "VIN"), "XRAR": ("amp_vout", "VIN"), "XRB1": ("bias", "VIN")}
 
@@ -82,8 +86,7 @@ FAR_GATES = {"XMSV", "XMSR"}
 # PEN gate and reset inverter right of the cluster, clock inverter and CKR chain left of it,
 # both from the cluster outward
 LOGIC = [("XMPN1", "XMPP2"), ("XMPN2", "XMPP1"), ("XMRIN", "XMRIP")]
-CHAIN = [("XMC1N", "XMC1P"), ("XMD1N", "XMD1P"), ("XMD2N", "XMD2P"), ("XMD3N", "XMD3P"),
-         ("XMD4N", "XMD4P")]
+CHAIN = [("XMC1N", "XMC1P")] + [(f"XMD{k}N", f"XMD{k}P") for k in range(1, 7)]
 
 # Tracks over the NMOS row, from its terminals down, and over the PMOS row, from its terminals
 # up. A net joined across the gap needs a track on one side only. The chain (left), the
@@ -92,7 +95,7 @@ CHAIN = [("XMC1N", "XMC1P"), ("XMD1N", "XMD1P"), ("XMD2N", "XMD2P"), ("XMD3N", "
 # The inverter outputs lie on the NMOS side, away from their inputs.
 TRACKS_N = ["high_vout high_vref RST_N", "sa_tail PEN", "node_vout equalize_n node_vref reset",
             "up_n"]
-TRACKS_P = ["CKR clock_n sa_vout< sa_vref>", "delay1", "delay2 sa_vref< sa_vout>",
+TRACKS_P = ["CKR clock_n sa_vout< sa_vref>", "delay4 delay1", "delay5 delay2 sa_vref< sa_vout>",
             "delay3 up_series eq_series dn_series pen_series", "UP", "CLK"]
 # Preamplifier channel from its row up, the outputs changing track at the axis as well
 PREAMP_TRACKS = ["amp_vout< amp_vref>", "VIN< VIN>", "amp_vref< amp_vout>", "pbias", "amp_tail",

@@ -79,8 +79,10 @@ XCH1 VREF VSS cap_cmim w=57.7u l=57.7u $ 5 pF, under the kit's 8 pF a device
 XCH2 VREF VSS cap_cmim w=57.7u l=57.7u $ second half of 10 pF
 
 * CKR delay
-* CKR follows the falling clock edge through five inversions, late enough that a flip at
-* 0.5 mV meets the register's setup at ss_hot and 45 % duty.
+* CKR follows the falling clock edge through seven inversions, late enough that a flip at
+* 0.5 mV meets the register's setup at 45 % duty at ss_hot and at ss_cold. XMD4 and XMD5 are
+* minimum size, so their delay comes mostly from their wires, and they slow as much cold as
+* hot, where longer stages slow more hot than cold.
 XMC1N clock_n CLK VSS VSS sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u $ clock inverter of the CKR chain only, light on CLK
 XMC1P clock_n CLK VIN VIN sg13_lv_pmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ twice the NMOS for equal edges
 XMD1N delay1 clock_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ delay stage
@@ -89,7 +91,11 @@ XMD2N delay2 delay1 VSS VSS sg13_lv_nmos w=0.3u l=0.18u ng=1 as=0.102p ad=0.102p
 XMD2P delay2 delay1 VIN VIN sg13_lv_pmos w=0.6u l=0.18u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice the NMOS for equal edges
 XMD3N delay3 delay2 VSS VSS sg13_lv_nmos w=0.3u l=0.18u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.18 um for delay
 XMD3P delay3 delay2 VIN VIN sg13_lv_pmos w=0.6u l=0.18u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice the NMOS for equal edges
-XMD4N CKR delay3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives 21 fF of wire and the register's clock root
-XMD4P CKR delay3 VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS for equal edges
+XMD4N delay4 delay3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 0.17 ns more at ss_cold for the 0.5 mV flip, 3.5 uA
+XMD4P delay4 delay3 VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twice the NMOS for equal edges
+XMD5N delay5 delay4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size
+XMD5P delay5 delay4 VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twice the NMOS for equal edges
+XMD6N CKR delay5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives 21 fF of wire and the register's clock root
+XMD6P CKR delay5 VIN VIN sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS for equal edges
 
 .ends sawreg_cmp
