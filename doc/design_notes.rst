@@ -433,6 +433,76 @@ Step curve drawn in straight segments
    Fix: the plot refuses a table with points more than 0.25 ns apart, so a thinned table can
    never be drawn as the curve.
 
+CKR of release 0.5
+------------------
+
+Release 0.5 keeps the comparator of release 0.4 and moves CKR later, so that the 0.5 mV flip
+meets its 0.70 ns budget at ss_cold as well as at ss_hot. The figures below are ``cmp_timing``
+at 50 % duty. Trials ran on copies of the netlist and the layout script, with ``signoff sim
+signoff/sawreg_cmp.toml cmp_timing --corner ss_cold,ss_hot`` (extracted) or the same with
+``--schematic``.
+
+Flip gap at ss_cold closed with a later CKR
+   Symptom: the note "Flip gap at ss_cold" above. The 0.5 mV flip led CKR by 0.559 to 0.598 ns
+   at ss_cold against 0.70 ns (extracted), and at 45 % duty the register's setup failed by 40 to
+   77 ps there.
+   Cause: the flip itself is slow when cold (0.79 to 0.83 ns, extracted), and the register
+   needs as much at -40 C as at 125 C. With the kit's cell netlists at ss and 1.08 V, three
+   buf_8 and a mux2_1 take 456 ps at 125 C and 458 ps at -40 C, and the setup of dfrbp_1 is 201
+   and 204 ps, so the budget derived at the slow Liberty corner holds cold too.
+   Fix: two more minimum-size inverters (XMD4 and XMD5, 0.15 um NMOS and 0.3 um PMOS) between
+   the 0.18 um stages and the CKR driver. CKR moves 0.173 ns later at ss_cold and 0.174 ns at
+   ss_hot, the flip gap at ss_cold is 0.732 ns at its worst, and the block draws 3.5 uA more
+   at ss_cold (extracted). The row ``cmp_gap_flip`` of the comparator's own configuration now
+   holds the gap at ss_hot, ss_cold and ff_passives_wcs.
+
+   We took a later CKR over the other two ways for three reasons. A faster cold decision means a
+   higher output common mode of the preamplifier or a stronger StrongARM pair, and both move the
+   preamplifier's headroom at ss_hot (63 mV above saturation at VREF 0.95 V) and the offset,
+   which release 0.4 set against the gain and offset rows. A shorter path from UP to the D pins lies in the
+   register's buffer tree, which the flow sizes, and would change the budget at every corner.
+   The chain from CLK's falling edge was already there, and moving it costs only latency at
+   ss_hot, where EN must still land within the 2.6 ns that the cycle model allows. A CKR timed
+   from CLK's rising edge was not tried, because its delay scales about 2.4 times between the
+   corners.
+
+   Longer channels slow the chain more hot than cold, and wider stages cost current, so the
+   added stages are minimum size and get much of their delay from their own wires. Moves of CKR
+   in the trials, against 1.324 and 1.339 ns at ss_cold and ss_hot on the schematic and 1.390
+   and 1.405 ns extracted:
+
+   ===============================================  ==========  ==========  =========  ==========
+   Chain                                            Netlist     ss_cold     ss_hot     Current
+   ===============================================  ==========  ==========  =========  ==========
+   XMD2 and XMD3 at 0.35 um                         schematic   +0.103 ns   +0.140 ns
+   XMD2 and XMD3 at 0.5 um                          schematic   +0.226 ns   +0.306 ns
+   two more stages, 0.3 and 0.6 um                  schematic   +0.105 ns   +0.093 ns
+   two more stages, 0.15 and 0.3 um                 schematic   +0.107 ns   +0.096 ns
+   four more stages, 0.3 and 0.6 um                 schematic   +0.205 ns   +0.189 ns
+   four more stages, 0.3 and 0.6 um                 extracted   +0.274 ns   +0.269 ns  +8.8 uA
+   two more 0.3 and 0.6 um, XMD2 and XMD3 0.25 um   extracted   +0.175 ns   +0.192 ns  +5.2 uA
+   two more stages, 0.15 and 0.3 um (kept)          extracted   +0.173 ns   +0.174 ns  +3.5 uA
+   ===============================================  ==========  ==========  =========  ==========
+
+   The current is the block's at ss_cold. The kept chain, extracted:
+
+   ================  =====  ========  ============  ===========  =========
+   Corner            VREF   CKR       CLK to UP     0.5 mV flip  Flip gap
+   ================  =====  ========  ============  ===========  =========
+   ss_cold           0.90   1.563 ns  0.587 ns      0.790 ns     0.773 ns
+   ss_cold           0.95   1.563 ns  0.608 ns      0.831 ns     0.732 ns
+   ss_hot            0.90   1.579 ns  0.493 ns      0.592 ns     0.988 ns
+   ss_hot            0.95   1.579 ns  0.493 ns      0.593 ns     0.987 ns
+   ff_passives_wcs   0.90   1.242 ns  0.175 ns      0.197 ns     1.046 ns
+   ff_passives_wcs   0.95   1.242 ns  0.175 ns      0.201 ns     1.041 ns
+   tt                0.90   1.372 ns  0.271 ns      0.310 ns     1.062 ns
+   ff_cold           0.90   1.236 ns  0.170 ns      0.190 ns     1.046 ns
+   ================  =====  ========  ============  ===========  =========
+
+   The first six lines come from ``signoff run signoff/sawreg_cmp.toml`` and the last two from
+   ``signoff sim signoff/sawreg.toml cmp_timing --corner ff_cold,tt,ss_hot``. The flow's
+   minimum input delay on UP takes ff_cold's CKR and CLK to UP from that second run.
+
 Power unit
 ----------
 

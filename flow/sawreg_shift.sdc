@@ -23,13 +23,13 @@ set_timing_derate -late 1.05
 # margin, 0.686 ns, rounded up so that the flow's repair does not decide the row.
 #
 # -min takes UP's earliest change at the fast corner, the period less CLK to CKR plus the
-# earliest CLK to UP, both from cmp_timing at ff_cold on the extracted comparator of release 0.4
-# (signoff sim signoff/sawreg.toml cmp_timing --corner ff_cold): CKR 1.167 ns, UP 0.170 ns at
-# 2 mV, earlier than the 0.5 mV flip at 0.188 ns, so 2.0 - 1.167 + 0.170 = 1.003 ns.
+# earliest CLK to UP, both from cmp_timing at ff_cold on the extracted comparator of release 0.5
+# (signoff sim signoff/sawreg.toml cmp_timing --corner ff_cold): CKR 1.236 ns, UP 0.170 ns at
+# 2 mV, earlier than the 0.5 mV flip at 0.187 ns, so 2.0 - 1.236 + 0.170 = 0.934 ns.
 set sawreg_period 2.0
 set sawreg_gap_budget 0.70
 set sawreg_duty_shift 0.1
-set sawreg_ckr_ff_cold 1.167
+set sawreg_ckr_ff_cold 1.236
 set sawreg_up_ff_cold 0.170
 set_input_delay -clock ckr -max [expr {$sawreg_period - ($sawreg_gap_budget - $sawreg_duty_shift)}] [get_ports up]
 set_input_delay -clock ckr -min [expr {$sawreg_period - $sawreg_ckr_ff_cold + $sawreg_up_ff_cold}] [get_ports up]
