@@ -501,7 +501,17 @@ Flip gap at ss_cold closed with a later CKR
 
    The first six lines come from ``signoff run signoff/sawreg_cmp.toml`` and the last two from
    ``signoff sim signoff/sawreg.toml cmp_timing --corner ff_cold,tt,ss_hot``. The flow's
-   minimum input delay on UP takes ff_cold's CKR and CLK to UP from that second run.
+   minimum input delay on UP takes ff_cold's CKR and CLK to UP from that second run, and
+   ``make flow`` then gives +0.063 ns of setup slack and +0.122 ns of hold slack, with 0.989 ns
+   of hold slack on UP's own paths at the fast corner.
+
+   The cost is latency. The step bench at ss_hot and VREF 0.95 V (``signoff sim
+   signoff/sawreg.toml step --corner ss_hot --at vref=0.95``, extracted) puts CKR 1.579 ns and
+   EN 2.334 ns after CLK. At 55 % duty CKR comes at 1.689 ns (``cmp_timing`` on
+   benches/crossings.toml with ``--at duty=0.55``, extracted), so EN lands about 2.44 ns after
+   CLK, within 2.6 ns. The same configuration at its five crossings gives a flip gap of at least
+   0.732 ns (ss_cold), and at 45 % duty 0.830 ns at ss_hot and 0.951 ns at ff_cold, against the
+   0.60 ns that remain of the budget once its 0.1 ns for the duty is spent.
 
 Power unit
 ----------

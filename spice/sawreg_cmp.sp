@@ -91,7 +91,7 @@ XMD2N delay2 delay1 VSS VSS sg13_lv_nmos w=0.3u l=0.18u ng=1 as=0.102p ad=0.102p
 XMD2P delay2 delay1 VIN VIN sg13_lv_pmos w=0.6u l=0.18u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice the NMOS for equal edges
 XMD3N delay3 delay2 VSS VSS sg13_lv_nmos w=0.3u l=0.18u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.18 um for delay
 XMD3P delay3 delay2 VIN VIN sg13_lv_pmos w=0.6u l=0.18u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice the NMOS for equal edges
-XMD4N delay4 delay3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 0.17 ns more at ss_cold for the 0.5 mV flip, 3.5 uA
+XMD4N delay4 delay3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ with XMD5, CKR 0.17 ns later at ss_cold for the 0.5 mV flip (extracted)
 XMD4P delay4 delay3 VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twice the NMOS for equal edges
 XMD5N delay5 delay4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size
 XMD5P delay5 delay4 VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ twice the NMOS for equal edges
