@@ -459,10 +459,10 @@ Flip gap at ss_cold closed with a later CKR
    We took a later CKR over the other two ways for three reasons. A faster cold decision means a
    higher output common mode of the preamplifier or a stronger StrongARM pair, and both move the
    preamplifier's headroom at ss_hot (63 mV above saturation at VREF 0.95 V) and the offset,
-   which release 0.4 set against the gain and offset rows. A shorter path from UP to the D pins lies in the
-   register's buffer tree, which the flow sizes, and would change the budget at every corner.
-   The chain from CLK's falling edge was already there, and moving it costs only latency at
-   ss_hot, where EN must still land within the 2.6 ns that the cycle model allows. A CKR timed
+   which release 0.4 set against the gain and offset rows. A shorter path from UP to the D pins
+   lies in the register's buffer tree, which the flow sizes, and would change the budget at every
+   corner. The chain from CLK's falling edge was already there, and moving it costs only latency
+   at ss_hot, where EN must still land within the 2.6 ns that the cycle model allows. A CKR timed
    from CLK's rising edge was not tried, because its delay scales about 2.4 times between the
    corners.
 
@@ -506,12 +506,14 @@ Flip gap at ss_cold closed with a later CKR
    of hold slack on UP's own paths at the fast corner.
 
    The cost is latency. The step bench at ss_hot and VREF 0.95 V (``signoff sim
-   signoff/sawreg.toml step --corner ss_hot --at vref=0.95``, extracted) puts CKR 1.579 ns and
-   EN 2.334 ns after CLK. At 55 % duty CKR comes at 1.689 ns (``cmp_timing`` on
+   signoff/sawreg.toml step --corner ss_hot --at vref=0.95``, extracted) puts CKR 1.579 ns and EN
+   2.334 ns after CLK. At 55 % duty CKR comes at 1.689 ns (``cmp_timing`` on
    benches/crossings.toml with ``--at duty=0.55``, extracted), so EN lands about 2.44 ns after
-   CLK, within 2.6 ns. The same configuration at its five crossings gives a flip gap of at least
-   0.732 ns (ss_cold), and at 45 % duty 0.830 ns at ss_hot and 0.951 ns at ff_cold, against the
-   0.60 ns that remain of the budget once its 0.1 ns for the duty is spent.
+   CLK, within 2.6 ns. The regulator draws 128.5 to 130.6 uA at tt beyond the load, 3.9 uA more
+   than at 58a0c47 (``signoff sim signoff/sawreg.toml regulation --corner tt --samples 0``,
+   extracted). ``cmp_timing`` on benches/crossings.toml at its five crossings gives a flip gap of
+   at least 0.732 ns (ss_cold), and at 45 % duty 0.830 ns at ss_hot and 0.951 ns at ff_cold,
+   against the 0.60 ns that remain of the budget once its 0.1 ns for the duty is spent.
 
 Power unit
 ----------
