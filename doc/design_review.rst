@@ -21,7 +21,8 @@ or test that now covers it. A row whose part is not built yet says so and stands
        1 mA with tens of mV peak to peak and never settles to 10 mV.
      - high
      - Proportional-integral loop. Two more units switch straight from the SR latch every cycle,
-       and the register steps once three decisions agree. The rppd in each unit limits the spread
+       and the register steps once four decisions agree (three until release 0.5, see H3). The
+       rppd in each unit limits the spread
        of unit current.
      - ``regulation`` ripple_mv and ``step`` settle_ns at every corner. The cycle model's plain-loop
        run is in the design notes (``make model``).
@@ -79,8 +80,8 @@ or test that now covers it. A row whose part is not built yet says so and stands
      - The unit spread cannot fall below about 5.3, and the ripple at ff_cold and 0.80 V is not
        monotonic in unit current. Two decisions a step reached 12.7 mV at some currents.
      - medium
-     - Budget the spread at 5.3 to 5.9 and step after three agreeing decisions. Print the pair's
-       latency at each corner.
+     - Budget the spread at 5.3 to 5.9 and step after three agreeing decisions (four from release
+       0.5, see H3). Print the pair's latency at each corner.
      - ``unit`` i_unit_ua at ff_cold and 0.80 V (stretch row unit_spread_ff_cold), ``cmp``
        pair_ns, ``regulation`` ripple_mv at every corner, and the cycle model's sweep over 240 to
        300 uA and 0.3 to 0.8 ns.
@@ -342,3 +343,58 @@ so was the work order of release 0.4 (G1 to G4). Release 0.4 holds the fixes.
      - The requirement is a gain of at least 5 with the pair saturated, VDS less VDsat printed
        beside it.
      - ``sawreg_cmp.toml`` row preamp_gain; the design note's table of gain and VDS - VDsat.
+   * - H1
+     - At ss_cold a 0.5 mV flip led CKR by 0.559 to 0.598 ns against the 0.70 ns budget. The
+       register needs the same there as at 125 C, so at 45 % duty its setup was violated and
+       flip-flops could take different values of UP.
+     - high
+     - CKR comes 0.17 ns later, from two more minimum-size stages in its falling-edge chain. A
+       CKR timed from the rising edge was not taken (J4). UP's minimum input delay in the flow
+       was derived again from the new CKR at ff_cold.
+     - ``sawreg_cmp.toml`` row cmp_gap_flip at ss_hot, ss_cold and ff_passives_wcs and both
+       references; the flow rows; ``step`` en_ns; stretch row cmp_ckr.
+   * - H2
+     - The step bench stepped once at a fixed time, so its figures were one sample of where the
+       limit cycle stood. The cycle model gave 53 to 72 mV over 24 step times at ss_hot and
+       0.95 V.
+     - high
+     - The step bench runs the transistors through 32 candidate edges at 0.2 mA, starts the
+       cycle model's step from the loop state at each, and steps the transistors at the worst
+       undershoot time and at the worst settling time where that differs.
+     - The locked undershoot and settling rows, now on that bench; row step_model_agreement
+       (err_pct at the chosen time); the bench's state_match figure.
+   * - H3
+     - Ripple at ff_cold and 0.80 V was 11.15 mV steady against 12 mV, and it moved between
+       limit-cycle patterns with a few percent of unit current.
+     - medium
+     - The model was held against the transistors' ripple first, and the register now steps every
+       four agreeing decisions (design note "Three decisions a step ripple too much at ff_cold").
+     - Rows ripple_margin (9 mV, every corner and reference), model_ripple_agreement (20 % at
+       ff_cold) and model_ripple (the model's worst over 10 % of unit current, 12 mV).
+   * - H4
+     - CI took 24 min on one machine and 41 min on another, and the six 2.2 us start-up runs were
+       a serial tail.
+     - medium
+     - CI is budgeted in simulated time: at most 40 us of whole-circuit transient, no run over
+       1.2 us. The start-up record ends at 1.2 us, and the mismatch samples run a mean-output
+       deck.
+     - ``benches/bench_times.py`` at the end of ``.ci/run``, which fails past either budget;
+       the README's time table.
+   * - J1
+     - A separate worst-time step bench and the adaptive mode's rows could not fit the budget.
+     - high
+     - The step bench itself is the worst-time bench, so no second step bench runs.
+     - As H2 and H4.
+   * - J3
+     - A worst step time chosen by a free-running model is fragile, because it moves with well
+       under 1 % of unit current.
+     - medium
+     - The model starts from the transistors' own state at every candidate edge, and its ripple
+       was made to agree first.
+     - ``step`` bench (state_match, err_pct); row model_ripple_agreement.
+   * - J4
+     - A CKR timed from CLK's rising edge scales about 2.4 times between the corners and would
+       fail a single gap figure at the fast corners.
+     - medium
+     - Not taken. CKR stays on the falling-edge chain, two stages longer.
+     - ``sawreg_cmp.toml`` row cmp_gap_flip at each of its corners.
