@@ -45,6 +45,19 @@ Three decisions a step ripple too much at ff_cold
    ss_hot and 0.95 V, and from 55.6 mV and 95.7 ns to 49.4 mV and 98.4 ns at 0.80 V, because the
    slower register no longer rings against the pair (model bench figures at ss_hot).
 
+Model ripple at tt below the transistors'
+   Symptom: at tt and VREF 0.80 V the transistors' ripple at 1 mA is 5.50 mV and the cycle
+   model's 2.50 mV from the same corner's block decks, 55 % low (regulation design run,
+   extracted core, four decisions). Over ±10 % of unit current the model gives 2.5 to 4.7 mV.
+   At ff_cold the two agree within 7.2 %.
+   Cause: not traced. Started from the transistors' loop state at 420 ns, the model holds the
+   register at 4 units and lets the pair carry the rest of the 5.3 units of load, while the
+   transistors' register moves from 4 to 5 units and back every 32 ns, so runs of four agreeing
+   decisions occur on the transistors that the model does not make. Neither the pair latency
+   (0.2 to 0.4 ns) nor the integral latency (2.0 to 3.0 ns) moves the model's figure.
+   Fix: none yet. The transistors' ripple is held to 9 mV at every corner, and the stretch row
+   model_ripple_agreement_corners prints the agreement at every corner.
+
 Pair size
    Symptom: in the cycle model a one-unit pair left 29 mV of ripple at ff_cold and never settled,
    and a four-unit pair gave 21 mV.
