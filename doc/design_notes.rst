@@ -633,6 +633,18 @@ UP's setup in the stock flow
    +0.063 ns of setup slack at the slow corner and +0.122 ns of hold slack with no change to
    the flow's settings (``make flow``).
 
+UP's setup after four decisions a step
+   Symptom: with the register stepping every four decisions the flow bench's worst setup slack
+   at the slow corner fell from +0.063 to +0.045 ns, under the register's own 0.05 ns target,
+   with UP to D and setup at 0.863 ns against 0.845 ns (CI run at 7e6274e).
+   Cause: the same three-stage tree for the 35 selects, placed differently. Placement density
+   alone moved the slack between +0.045 and +0.063 ns (0.45 to 0.70, flow bench design runs),
+   which is placement noise and no fix.
+   Fix: the flip gap budget is derived again from that run, 0.863 - 0.309 + 0.1 + 0.05 =
+   0.704 ns, rounded up to 0.71 ns. UP's input delay follows it (1.39 ns), and the flow gives
+   +0.060 ns of setup slack. Both cmp_gap_flip rows hold the comparator to 0.71 ns, and the UP
+   bridge carries the new 0.858 ns.
+
 Benches
 -------
 
