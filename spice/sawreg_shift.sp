@@ -19,12 +19,12 @@ XCCKR CKR VSS cparasitic c=8.00f
 * and their clock edge comes one tree insertion delay after CKR. Delaying UP by the first and
 * CKR by the second makes the simulated register take UP when the slow corner's flip-flops
 * would, so a late decision is a missed one here too. Both figures are the stock flow's on the
-* slow Liberty with its 5 % derate, from the flow bench's run with UP constrained at its budget
-* of 0.71 ns and four decisions a step (make flow, benches/flow.py, setup slack +0.060 ns): UP to
-* D with setup 0.858 ns through the input buffer, the select's buffer tree and the mux. The
-* release 0.4 flow gave 0.346 ns of clock tree insertion and this one 0.341 ns. The 0.346 ns of
-* insertion is the late figure; a capture edge is timed at the early derate, as in the flow's
-* setup check, so CKR takes 0.346 x 0.95 / 1.05 = 0.313 ns.
+* slow Liberty with its 5 % derate. UP to D with setup is 0.858 ns through the input buffer, the
+* select's buffer tree and the mux, from the flow bench's run with UP constrained at its 0.71 ns
+* budget and four decisions a step (make flow, benches/flow.py, setup slack +0.060 ns). The
+* clock tree's 0.346 ns of insertion is release 0.4's late figure (0.341 ns in that run); a
+* capture edge is timed at the early derate, as in the flow's setup check, so CKR takes
+* 0.346 x 0.95 / 1.05 = 0.313 ns.
 ARST [%vd(RST_N VSS)] [rst_n_d] sawreg_shift_reset
 .model sawreg_shift_reset adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 AUP [%vd(UP VSS)] [up_d] sawreg_shift_up
