@@ -5,7 +5,7 @@ Sawreg is a clocked digital low-dropout regulator for the core domain of a micro
 IHP SG13G2. It supplies 0.80 to 0.95 V, set by the VREF pin, at 0.1 to 1.5 mA from a 1.08 to
 1.32 V input, between -40 and 85 C. A 500 MHz comparator compares VOUT with VREF at every rising
 clock edge. Two power units follow each decision within the cycle (the proportional pair), and a
-32-bit thermometer register moves one unit when three decisions in a row agree (the integral
+32-bit thermometer register moves one unit when four decisions in a row agree (the integral
 path). Each of the 34 power units is an inverter driver, an sg13_lv PMOS switch and an rppd
 resistor. The regulator needs a 200 pF output capacitor, which is part of the IP.
 

@@ -5,7 +5,7 @@ IHP SG13G2. It turns a 1.08 to 1.32 V input into 0.80 to 0.95 V, set by the VREF
 of 0.1 to 1.5 mA from -40 to 85 C. At every rising edge of a 500 MHz clock a comparator decides
 whether VOUT is below VREF. Two paths act on that decision. Two power units switch straight from
 the comparator within the same cycle (the proportional pair), and a 32-bit thermometer shift
-register in SystemVerilog moves one unit when three decisions in a row agree (the integral path).
+register in SystemVerilog moves one unit when four decisions in a row agree (the integral path).
 All 34 power units are one cell: an inverter driver, an sg13_lv PMOS switch and an rppd resistor
 in series. A 200 pF cap_cmim capacitor holds the output between clocks.
 
@@ -18,13 +18,21 @@ saturated at 1.08 V in, 85 C and VREF 0.95 V (``preamp`` bench, extracted). Two 
 its outputs from each decision until the latch has precharged, so no decision remembers the
 last one.
 
-This is release 0.4. The comparator and the power array are drawn, each by a short klayout.db
+This is release 0.5. The comparator and the power array are drawn, each by a short klayout.db
 script under `layout/`, and every whole-circuit run simulates both as extracted by the kit's
 flow (capacitance only). The output capacitor stays schematic, and the register runs in ngspice
 through d_cosim on a Verilator build. The register has its own self-checking testbench and an
 Icarus reset test, and goes through the kit's stock OpenROAD flow. A z-domain and cycle model of
 the loop takes its parameters from the block benches at each corner and is held against the
-transistors' load step. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+transistors' load step and ripple. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
+Release 0.5 changes three things against 0.4. The register steps every four agreeing decisions
+instead of three, which takes the ripple at ff_cold from 11.15 to about 5.7 mV (it used to lock
+onto the pair's pattern, see doc/design_notes.rst). CKR comes 0.17 ns later, from two more
+stages in its delay chain, so that a 0.5 mV flip meets the register's setup at ss_cold too.
+And the load step is judged at its worst time: the step bench runs the transistors through 32
+clock periods at 0.2 mA, lets the cycle model step from the loop state at each edge, and then
+steps the transistors where the model's undershoot and settling are worst.
 
 ```
                  +---------------- sawreg_cmp (drawn) ---------------+
@@ -133,7 +141,7 @@ path. Two commands do all the set-up and run the regulator and
 the tests:
 
 ```
-make demo     # the load step at tt, with a plot of VOUT, the load and the units on in build/
+make demo     # the load step at its worst time at tt, with a plot of VOUT, the load and the units on in build/
 make test     # the measurement, model and register tests
 ```
 
