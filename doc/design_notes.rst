@@ -546,6 +546,34 @@ Flip gap at ss_cold closed with a later CKR
    at least 0.732 ns (ss_cold), and at 45 % duty 0.830 ns at ss_hot and 0.951 ns at ff_cold,
    against the 0.60 ns that remain of the budget once its 0.1 ns for the duty is spent.
 
+Offset sigma with no margin on its row
+   Symptom: in the CI run at 7e6274e the drawn comparator's offset sigma over 20 samples was
+   4.85 mV at ss_hot and VREF 0.90 V and 4.82 mV at 0.95 V, against the 4 mV rows (2.74 to
+   3.6 mV at ff_cold and tt). Release 0.4 gave 3.54 mV at ss_hot. The only change in the block
+   was the two CKR stages, which shift the device order and so every sample's draws. The
+   nominal offset stayed at 0.469 mV. Three of the 20 samples (about 9, 9 and 10 mV) set the
+   figure.
+   Cause: the same samples at tt are about 1.3 times smaller, in line with the preamplifier's
+   gain (6.6 at tt against 5.2 at ss_hot), so the true sigma at ss_hot is near 4 mV and release
+   0.4 had a kind draw. Giving one group at a time its mismatch (mm_ok=0 on the rest in a
+   scratch copy, schematic, ss_hot, six samples) gave rms offsets of 1.81 mV for the
+   StrongARM's input pair, 1.37 mV for its NMOS latch pair, 1.14 mV for the preamplifier's
+   pair, 0.53 mV for its loads and 0.36 mV for its bleeds, and 0.16 mV or less for every other
+   group. Note that the kit skips the draw of a device with mm_ok=0, so every later device takes
+   the draws of the one before it, and these figures only rank the groups.
+   Attempts: (1) the release 0.4 sizes with the two CKR stages, 4.85 and 4.82 mV (CI run at
+   7e6274e); (2) a 32 um by 1 um preamplifier pair, an 8 um by 0.2 um StrongARM input pair, its
+   NMOS latch pair at 0.2 um and the CKR chain's two 0.18 um stages at 0.25 um, which cut the
+   schematic's sigma on the same 20 seeds from 2.88 to 2.22 mV and gave 4.04 and 3.96 mV
+   extracted, with every timing row met, but the comparator drew 13.5 uA more at tt and the
+   regulator 145.0 to 145.5 uA against the 150 uA row (design runs on a branch, extracted); (3)
+   a 64 um preamplifier pair on top of (2), 2.35 mV on the schematic's seeds, worse than (2).
+   Fix: none yet. Attempt 2 was not kept, because it leaves the supply current 3 % under its
+   row to miss the offset row by 1 %. The three large samples did not move under any resize
+   of the loads, bleeds, equalizers, PMOS latch, tail, bias, precharge devices or decision
+   inverters, so their cause is still open, and the rows cmp_offset_sigma and
+   cmp_offset_sigma_top fail until it is found.
+
 Power unit
 ----------
 
