@@ -81,31 +81,35 @@ corners are tt (1.20 V, 25 C), ss_hot (1.08 V, 85 C, worst-case resistors) and f
 -40 C, best-case resistors), both extremes with the low capacitor corner. The minimum and
 maximum are over the corners and both ends of VREF. Where a row has mismatch samples, their
 spread is given separately. "CI" is the sign-off run of ``.ci/run`` on a clean clone at commit
-58a0c47, whose ``model`` and ``flow`` benches are named as such.
+b06de71, whose ``model`` and ``flow`` benches are named as such. The load step is taken at its
+worst time over the limit cycle, which the cycle model finds from the transistors' own loop
+state at 32 candidate clock edges.
 
 =======================================================  =======  =======  =======  ======  ========================
 Characteristic                                           Min      Typ      Max      Unit    Source
 =======================================================  =======  =======  =======  ======  ========================
-Mean output minus VREF, 0.1 and 1.5 mA                   0.14     0.98     1.86     mV      CI, extracted core
-Same with mismatch, 5 samples a corner                   -1.17             4.23     mV      CI, extracted core
-Ripple peak-to-peak at 1 mA                              2.00     4.74     11.15    mV      CI, extracted core
-Undershoot, 0.2 to 0.8 mA step, 1 ns edges               9.1      27.8     64.2     mV      CI, extracted core
-Settling to 10 mV after that step                        0        69.9     89.7     ns      CI, extracted core
-Rise time, VREF 0.90 to 0.95 V at 0.3 mA                 20.1     29.8     42.2     ns      CI, extracted core
-Start-up from reset release to within 30 mV              303      534      561      ns      CI, extracted core
-Start-up peak above VREF                                 90       227      279      mV      CI, extracted core
-Supply current beyond the load at 0.1 mA (tt)                     124.6    126.7    uA      CI, extracted core
-Comparator and clock current (tt)                                 142              uA      CI, extracted comparator
+Mean output minus VREF, 0.1 and 1.5 mA                   -0.58    0.99     1.88     mV      CI, extracted core
+Same with mismatch, 5 samples a corner                   -4.01             3.46     mV      CI, extracted core
+Ripple peak-to-peak at 1 mA                              1.96     5.50     5.67     mV      CI, extracted core
+Undershoot, 0.2 to 0.8 mA step, 1 ns edges, worst time   17.9     52.8     71.6     mV      CI, extracted core
+Settling to 10 mV after that step                        19.6     105      110      ns      CI, extracted core
+Rise time, VREF 0.90 to 0.95 V at 0.3 mA                 26.1     32.3     48.8     ns      CI, extracted core
+Start-up from reset release to within 30 mV              332      503      508      ns      CI, extracted core
+Start-up peak above VREF                                 89       204      237      mV      CI, extracted core
+Supply current beyond the load at 0.1 mA (tt)                     128.4    130.6    uA      CI, extracted core
+Comparator and clock current (tt)                                 146               uA      CI, extracted comparator
 Current of the weakest unit at VOUT 0.95 V               52.4     118      205      uA      CI, extracted array
 Off current of all 34 units                              0.90              3.55     nA      CI, extracted array
 Comparator offset, nominal                               0.35              0.47     mV      CI, extracted comparator
-Comparator offset sigma, 20 samples, VREF 0.9 V          1.92     2.56     3.54     mV      CI, extracted comparator
+Comparator offset sigma, 20 samples, VREF 0.9 V          2.74              4.85     mV      CI, extracted comparator
 CLK to UP at 2 mV overdrive                              0.17     0.27     0.49     ns      CI, extracted comparator
-UP at a 0.5 mV flip to CKR                               0.81     0.95     0.98     ns      CI, extracted comparator
-CLK to CKR                                               1.17     1.26     1.41     ns      CI, extracted comparator
+UP at a 0.5 mV flip to CKR                               0.99     1.06     1.06     ns      CI, extracted comparator
+CLK to CKR                                               1.24     1.37     1.58     ns      CI, extracted comparator
+EN after CLK on a stepping cycle                         1.98     2.11     2.34     ns      CI step bench, extracted
 Preamplifier DC gain                                     5.19     6.58     8.68             CI model bench, extracted
 Comparator input noise, preamplifier                     173      228      290      uV rms  CI model bench, estimate
-Model undershoot against the transistors                 0.56              3.01     %       CI model bench
+Model undershoot against the transistors                 0.58              2.36     %       CI step and model benches
+Model ripple at 1 mA                                     1.32     2.50     6.10     mV      CI regulation bench, model
 =======================================================  =======  =======  =======  ======  ========================
 
 The typical column is tt at the VREF end that the row's worst case falls on. Supply current is a
@@ -124,23 +128,23 @@ Register
 The register is placed and routed by the kit's stock OpenROAD flow on sg13g2_stdcell (the
 ``flow`` bench of the CI run). Timing is with a 5 % derate, each Liberty corner in its own
 session. UP is constrained at the comparator's flip gap budget rather than at a measured
-figure: its input delay is the 2 ns period less the 0.70 ns budget plus 0.1 ns for 45 % duty.
+figure: its input delay is the 2 ns period less the 0.71 ns budget plus 0.1 ns for 45 % duty.
 
 =================================================  ==========  ======  =====================
 Figure                                             Value       Unit    Corner
 =================================================  ==========  ======  =====================
 Routing and antenna violations                     0                   after detailed routing
-Worst setup slack (UP to D)                        0.063       ns      slow
-Worst hold slack                                   0.122       ns      fast
-Clock insertion, CKR to the flip-flops             0.346       ns      slow
-UP to D with setup                                 0.843       ns      slow
-CKR to EN                                          0.288       ns      fast, earliest
-CKR to EN                                          0.734       ns      slow, latest
-Power, UP toggling on half the cycles              2.31        mW      typical
+Worst setup slack (UP to D)                        0.060       ns      slow
+Worst hold slack                                   0.124       ns      fast
+Clock insertion, CKR to the flip-flops             0.341       ns      slow
+UP to D with setup                                 0.858       ns      slow
+CKR to EN                                          0.286       ns      fast, earliest
+CKR to EN                                          0.737       ns      slow, latest
+Power, UP toggling on half the cycles              2.47        mW      typical
 =================================================  ==========  ======  =====================
 
 The register's power is reported, not bound, and is not part of the supply current above. Most
-of it is the clock pins of the 37 flip-flops and the clock tree at 500 MHz. EN moves 2.15 ns
+of it is the clock pins of the 37 flip-flops and the clock tree at 500 MHz. EN moves 2.34 ns
 after CLK at ss_hot on a stepping cycle (``step`` bench), after the next CLK edge, which the
 loop model allows up to 2.6 ns.
 
@@ -171,12 +175,10 @@ Comparator layout                       Power array layout
 Unmet figures
 -------------
 
-Every locked row is met at every corner, and so is every design budget of the comparator but
-its current. One case beyond CI stands in the project's pending list. At ss_cold, a crossing
-outside CI, a flip at 0.5 mV leads CKR by 0.56 to 0.60 ns against the 0.70 ns budget, which is
-set from the register's path on the 125 C Liberty (``make crossings``). The whole-circuit step
-run meets its rows there.
-
-The ripple at ff_cold and VREF 0.80 V is 11.15 mV against the 12 mV row, and the 6 mV stretch
-target is missed there. The supply current is 126.7 uA against the 110 uA design target and the
-80 uA stretch target.
+Every locked row is met at every corner. The comparator's offset sigma at ss_hot is 4.85 mV at
+VREF 0.90 V and 4.82 mV at 0.95 V against its own 4 mV target, which the project lists as open.
+The mean output with mismatch, which that target serves, is within -4.0 to +3.5 mV against
+±20 mV. The supply current is 130.6 uA against the 110 uA design target and the 80 uA stretch
+target, and the comparator draws 146 uA against its own 50 uA. At tt the cycle model's ripple
+is 2.5 mV against the transistors' 5.5 mV, so the model's ripple is held to the transistors'
+only at ff_cold, where it agrees within 7.7 %.

@@ -132,7 +132,7 @@ target, and the cycle model's ripple is within 7.7 % of it at ff_cold and at mos
 design note "Model ripple at tt below the transistors'"). The register's setup slack at the
 slow corner is +0.060 ns with UP at its budget of 0.71 ns. The regulator draws 128.4 to
 130.6 uA at tt beyond the load, against a design target of 110 uA (stretch rows, unmet), and
-the register draws 2.48 mW at the typical corner (flow, reported and not bound).
+the register draws 2.47 mW at the typical corner (flow, reported and not bound).
 
 Two rows stand in `signoff/pending`, and the whole circuit's result is SIGNOFF OPEN: the
 comparator's offset sigma at ss_hot is 4.85 mV at VREF 0.90 V and 4.82 mV at 0.95 V against its
