@@ -49,12 +49,12 @@ Operation
 Drive CLK from the SoC's clock with edges of 50 ps or so. The register is clocked by CKR, which
 the comparator derives from CLK's falling edge, so the duty cycle must stay within 45 to 55 %.
 Hold RST_N low until VIN is up. Every unit is then off and VOUT is at 0 V. After RST_N rises the
-register counts up from zero and VOUT reaches VREF within about 0.6 us. Because the loop only
-sources current, VOUT first overshoots VREF by up to 0.28 V while the load is light (startup
+register counts up from zero and VOUT reaches VREF within about 0.5 us. Because the loop only
+sources current, VOUT first overshoots VREF by up to 0.24 V while the load is light (startup
 bench, ff_cold, VREF 0.8 V). A load that cannot take that overshoot must stay off until the start
 is over.
 
-A change of VREF is followed within 45 ns for a 50 mV step. VREF sees only the hold capacitor and
+A change of VREF is followed within 50 ns for a 50 mV step. VREF sees only the hold capacitor and
 the preamplifier's gate, so it can come from a high-impedance reference. The benches drive it
 through 1 kOhm.
 

@@ -141,6 +141,11 @@ changed the device order and so every mismatch sample's draws, which showed that
 there is near 4 mV. The mean output with mismatch, which the target serves, stays within
 -4.0 to +3.5 mV against ±20 mV. The attempts and the next one are in doc/design_notes.rst.
 
+The crossings outside CI were not run again for this release, so doc/crossings.rst still
+records release 0.4 (commit f4800ab). Only the comparator's timing deck was run at the five
+crossings with the later CKR, in a design run on the extracted block: its worst flip gap is
+0.732 ns at ss_cold, which the comparator's own configuration now holds in CI.
+
 The planted faults are caught: the narrow unit resistor fails unit_current (and moves the model
 bench's I_PMOS from 52.4 to 41.9 uA at ss_hot, in a design run of the model bench on a copy
 with the fault applied, extracted array), the swapped preamplifier inputs make the
