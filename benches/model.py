@@ -136,7 +136,7 @@ def step_state(time_axis, columns, edge):
             later["count_at_step"], later["phase_at_step"], bool(later["dir_at_step"]))
 
 
-def block_loop(folder, header, netlist, vdd, vref):
+def block_loop(folder, header, netlist, vdd, vref, duty=None):
     """The cycle model's loop at this corner from the block decks, and the block figures behind it.
 
     Unit current and slope come from the unit deck at VREF and DROOP below it, the offset from the cmp deck, the
@@ -156,7 +156,8 @@ def block_loop(folder, header, netlist, vdd, vref):
     cmp_run, _, _ = simulate("cmp", benches / "cmp.sp", folder, header, netlist, {"vref": vref})
     offset = dict(measure.comparator(measure.read_runs(cmp_run / "cmp.dat", measure.COLUMNS["cmp"])))["offset_mv"]
 
-    timing_run, _, _ = simulate("cmp_timing", benches / "cmp_timing.sp", folder, header, netlist, {"vref": vref})
+    timing = {"vref": vref} if duty is None else {"vref": vref, "duty": duty}
+    timing_run, _, _ = simulate("cmp_timing", benches / "cmp_timing.sp", folder, header, netlist, timing)
     timing = dict(measure.comparator_step(*flatten(measure.read_table(timing_run / "cmp_step.dat",
                                                                       measure.COLUMNS["cmp_step"]))))
 

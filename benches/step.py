@@ -175,10 +175,20 @@ RUN_FIGURES = ["undershoot_mv", "settle_ns", "model_undershoot_mv", "err_pct", "
                "state_vout_uv"] + STATE_FIGURES
 
 
-def run(folder, header, netlist, vdd, vref):
+def clock_duty(environment):
+    """The clock's duty cycle where the run sets one (the crossings' duty ends), else None for the decks' own."""
+    if "SIGNOFF_DUTY" not in environment:
+        return None
+    duty = float(environment["SIGNOFF_DUTY"])
+    if not 0.4 <= duty <= 0.6:
+        raise ValueError(f"a duty cycle of {duty} is outside the clock's range")
+    return duty
+
+
+def run(folder, header, netlist, vdd, vref, duty=None):
     """Every figure of the bench, as (name, value) pairs."""
-    loop, _ = model_bench.block_loop(folder, header, netlist, vdd, vref)
-    parameters = {"vref": vref}
+    loop, _ = model_bench.block_loop(folder, header, netlist, vdd, vref, duty)
+    parameters = {"vref": vref} if duty is None else {"vref": vref, "duty": duty}
 
     # Window at 0.2 mA
     window, _, window_seconds = model_bench.simulate("window", DECK, folder, header, netlist, parameters,
@@ -236,11 +246,12 @@ def main():
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         vref = float(os.environ["SIGNOFF_VREF"])
+        duty = clock_duty(os.environ)
     except (KeyError, ValueError) as error:
         print(f"step.py: run it as signoff's step bench ({error})", file=sys.stderr)
         return 2
     try:
-        figures = run(folder, header, netlist, vdd, vref)
+        figures = run(folder, header, netlist, vdd, vref, duty)
     except (MeasureError, ValueError) as error:
         print(f"step.py: {error}", file=sys.stderr)
         return 1

@@ -347,3 +347,15 @@ def test_bench_with_a_failed_run_exits_non_zero(monkeypatch, tmp_path, capsys):
     assert step.main() == 1
     assert "window: ngspice failed" in capsys.readouterr().err
     assert not (tmp_path / "figures.txt").exists()
+
+
+def test_clock_duty_from_the_run_or_the_decks():
+    assert step.clock_duty({}) is None
+    assert step.clock_duty({"SIGNOFF_DUTY": "0.45"}) == 0.45
+    assert step.clock_duty({"SIGNOFF_DUTY": "0.55"}) == 0.55
+
+
+@pytest.mark.parametrize("text", ["45", "half", ""])
+def test_clock_duty_refuses_a_garbled_value(text):
+    with pytest.raises(ValueError):
+        step.clock_duty({"SIGNOFF_DUTY": text})
