@@ -759,6 +759,16 @@ Second step run for the same state at ff_cold
    Fix: a worst settling within 0.1 ns of the settling at the worst-undershoot time counts as
    the same, and no second run is made.
 
+Step bench deaf to the crossings' duty ends
+   Symptom: in a ``make crossings`` run the worst-time step at ss_hot and ff_cold gave the same
+   figures to the last digit at 45 and 55 % duty (71.585 mV and 110.01 ns at ss_hot, VREF
+   0.95 V), while CKR moved by 0.21 ns between them in the same run's cmp_timing.
+   Cause: the step bench composes its decks with VREF alone, so the duty that the run sets
+   (SIGNOFF_DUTY) never reached the deck's .param, nor the timing deck behind the model's
+   latencies.
+   Fix: the bench passes the run's duty to its window and step decks and to the timing deck, and
+   a test covers the duty's parsing.
+
 Simulation
 ----------
 
