@@ -141,10 +141,10 @@ changed the device order and so every mismatch sample's draws, which showed that
 there is near 4 mV. The mean output with mismatch, which the target serves, stays within
 -4.0 to +3.5 mV against ±20 mV. The attempts and the next one are in doc/design_notes.rst.
 
-The crossings outside CI were not run again for this release, so doc/crossings.rst still
-records release 0.4 (commit f4800ab). Only the comparator's timing deck was run at the five
-crossings with the later CKR, in a design run on the extracted block: its worst flip gap is
-0.732 ns at ss_cold, which the comparator's own configuration now holds in CI.
+`make crossings` was run again on this release (doc/crossings.rst, commit e152a46). Every block
+bench meets its rows at the five crossings and at both duty ends. The worst-time step is worst
+at ss_cold, 80.4 mV and 114 ns at VREF 0.95 V, the 0.5 mV flip leads CKR by at least 0.732 ns
+(ss_cold), and at ss_hot and 55 % duty EN lands 2.43 ns after CLK against the model's 2.6 ns.
 
 The planted faults are caught: the narrow unit resistor fails unit_current (and moves the model
 bench's I_PMOS from 52.4 to 41.9 uA at ss_hot, in a design run of the model bench on a copy
