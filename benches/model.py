@@ -182,12 +182,15 @@ def start_state(loop, time_axis, columns, edge):
     return state, pending
 
 
+def signoff_run(environment):
+    """A command bench's run folder, corner header, cell netlist, supply and reference from signoff's variables."""
+    return (Path(environment["SIGNOFF_DIR"]), environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+            float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_VREF"]))
+
+
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vref = float(os.environ["SIGNOFF_VREF"])
+        folder, header, netlist, vdd, vref = signoff_run(os.environ)
     except (KeyError, ValueError) as error:
         print(f"model.py: run it as signoff's model bench ({error})", file=sys.stderr)
         return 2

@@ -242,10 +242,7 @@ def run(folder, header, netlist, vdd, vref, duty=None):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vref = float(os.environ["SIGNOFF_VREF"])
+        folder, header, netlist, vdd, vref = model_bench.signoff_run(os.environ)
         duty = clock_duty(os.environ)
     except (KeyError, ValueError) as error:
         print(f"step.py: run it as signoff's step bench ({error})", file=sys.stderr)

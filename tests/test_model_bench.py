@@ -91,3 +91,13 @@ def test_step_state_fails_outside_the_record():
     times, columns = state_record(True)
     with pytest.raises(measure.MeasureError):
         model.step_state(times, columns, 29.5e-9)
+
+
+def test_signoff_run_reads_a_command_benchs_variables(tmp_path):
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice",
+                   "SIGNOFF_VDD": "1.08", "SIGNOFF_VREF": "0.95"}
+    assert model.signoff_run(environment) == (tmp_path, "h.spice", "c.spice", 1.08, 0.95)
+    with pytest.raises(KeyError):
+        model.signoff_run({key: value for key, value in environment.items() if key != "SIGNOFF_VREF"})
+    with pytest.raises(ValueError):
+        model.signoff_run(dict(environment, SIGNOFF_VDD="one volt"))
