@@ -54,6 +54,11 @@ sources current, VOUT first overshoots VREF by up to 0.24 V while the load is li
 bench, ff_cold, VREF 0.8 V). A load that cannot take that overshoot must stay off until the start
 is over.
 
+The load-step figures hold for a step from the steady limit cycle. After a release to a light
+load the register winds down below the code that the load needs while VOUT is still above VREF,
+so VOUT is back within 10 mV of VREF before the loop is steady. A 0.2 to 0.8 mA step that comes
+then can undershoot by more than 90 mV at the slow corners.
+
 A change of VREF is followed within 50 ns for a 50 mV step. VREF sees only the hold capacitor and
 the preamplifier's gate, so it can come from a high-impedance reference. The benches drive it
 through 1 kOhm.
@@ -83,7 +88,8 @@ maximum are over the corners and both ends of VREF. Where a row has mismatch sam
 spread is given separately. "CI" is the sign-off run of ``.ci/run`` on a clean clone at commit
 b06de71, whose ``model`` and ``flow`` benches are named as such. The load step is taken at its
 worst time over the limit cycle, which the cycle model finds from the transistors' own loop
-state at 32 candidate clock edges.
+state at 32 candidate clock edges. Before the step the load has been at 0.2 mA long enough for
+the limit cycle to be steady.
 
 =======================================================  =======  =======  =======  ======  ========================
 Characteristic                                           Min      Typ      Max      Unit    Source

@@ -398,3 +398,9 @@ so was the work order of release 0.4 (G1 to G4). Release 0.4 holds the fixes.
      - medium
      - Not taken. CKR stays on the falling-edge chain, two stages longer.
      - ``sawreg_cmp.toml`` row cmp_gap_flip at each of its corners.
+   * - K1
+     - A step soon after a release to light load can undershoot past 90 mV at the slow corners:
+       the register winds down during the overshoot.
+     - medium
+     - No circuit change. The datasheet says that step figures hold from a steady limit cycle.
+     - No bench; the datasheet's Operation section.
