@@ -214,7 +214,9 @@ Review of releases 0.2 and 0.3
 
 Releases 0.2 and 0.3 were read netlist by netlist and bench by bench, and their CI was run on a
 clean clone (W1 to W10). The plan for the next releases was then worked again (F1 to F5), and
-so was the work order of release 0.4 (G1 to G4). Release 0.4 holds the fixes.
+so was the work order of release 0.4 (G1 to G4). Release 0.4 holds the fixes. Release 0.4 was
+then reviewed (H1 to H4), and so were the work orders of releases 0.5 and 0.6 (J1, J3, J4);
+release 0.5 holds those fixes. K1 was found on release 0.5.
 
 .. list-table::
    :header-rows: 1
@@ -399,8 +401,8 @@ so was the work order of release 0.4 (G1 to G4). Release 0.4 holds the fixes.
      - Not taken. CKR stays on the falling-edge chain, two stages longer.
      - ``sawreg_cmp.toml`` row cmp_gap_flip at each of its corners.
    * - K1
-     - A step soon after a release to light load can undershoot past 90 mV at the slow corners:
-       the register winds down during the overshoot.
+     - A 0.2 to 0.8 mA step soon after a release undershoots past 90 mV at the slow corners: the
+       register winds down during the overshoot.
      - medium
-     - No circuit change. The datasheet says that step figures hold from a steady limit cycle.
-     - No bench; the datasheet's Operation section.
+     - None in the circuit; the datasheet's Operation section says so.
+     - No bench; an extracted-core design run, in the message of commit 41f0411.

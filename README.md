@@ -125,14 +125,15 @@ SIGNOFF PASS, and so is the power array's.
 
 Every locked row is met at every corner on the extracted core. The load step at its worst time
 from the steady limit cycle at 0.2 mA gives at most 71.6 mV of undershoot and 110 ns of settling
-(ss_hot, VREF 0.95 V), against 90 mV and 150 ns, and the model agrees with the transistors
-there within 2.4 %. The ripple at 1 mA is at most 5.67 mV (ff_cold, VREF 0.80 V), under the
-9 mV design target and the 6 mV stretch target, and the cycle model's ripple is within 7.7 % of
-it at ff_cold and at most 6.9 mV over 10 % of unit current. At tt the model's ripple is 55 % below the transistors' (stretch row,
-design note "Model ripple at tt below the transistors'"). The register's setup slack at the
-slow corner is +0.060 ns with UP at its budget of 0.71 ns. The regulator draws 128.4 to
-130.6 uA at tt beyond the load, against a design target of 110 uA (stretch rows, unmet), and
-the register draws 2.47 mW at the typical corner (flow, reported and not bound).
+(ss_hot, VREF 0.95 V), against 90 mV and 150 ns, and the model agrees with the transistors there
+within 2.4 %. The ripple at 1 mA is at most 5.67 mV (ff_cold, VREF 0.80 V), under the 9 mV design
+target and the 6 mV stretch target, and the cycle model's ripple is within 7.7 % of it at ff_cold
+and at most 6.9 mV over 10 % of unit current. At tt the model's ripple is 55 % below the
+transistors' (stretch row, design note "Model ripple at tt below the transistors'"). The
+register's setup slack at the slow corner is +0.060 ns with UP at its budget of 0.71 ns. The
+regulator draws 128.4 to 130.6 uA at tt beyond the load, against a design target of 110 uA
+(stretch rows, unmet), and the register draws 2.47 mW at the typical corner (flow, reported and
+not bound).
 
 Two rows stand in `signoff/pending`, and the whole circuit's result is SIGNOFF OPEN: the
 comparator's offset sigma at ss_hot is 4.85 mV at VREF 0.90 V and 4.82 mV at 0.95 V against its
